@@ -1,0 +1,88 @@
+"""Bias start-up: from a supply ramp, and from en with the supplies already up."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from glostack import bench, deck, raw  # noqa: E402
+
+MID_CODE = 16
+BAND = 0.02
+RAMP_US = 100.0
+OBSERVE_US = 50.0
+EN_RISE_US = 120.0
+OFF_US = 2.0
+
+
+def wanted_current(conditions):
+    """Stack current of the mid-scale code from an operating point with en high."""
+    body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=None),
+                      deck.rf_ports(), deck.held_code(MID_CODE), deck.no_trim_pins()])
+    log = deck.run(conditions, "startup_op",
+                   deck.build(conditions, f"glostack start-up reference at {conditions.name}",
+                              body, "op\nprint i(vmps)"))
+    current = deck.measured(log, "i(vmps)")
+    if current < 1e-3:
+        raise deck.SimError(f"the operating point holds only {1e3 * current:.3f} mA: "
+                            "it did not find the wanted state")
+    return current
+
+
+def settle_time(t, current, target, start, stop):
+    """Time after start until current stays within the band, or None."""
+    inside = (t >= start) & (t <= stop)
+    times, values = t[inside], current[inside]
+    outside = np.abs(values / target - 1) > BAND
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(times[last + 1] - start)
+
+
+def transient(conditions, name, en, stop_us):
+    body = "\n".join([deck.supplies(conditions.vdd, conditions.vps,
+                                    ramp=f"{RAMP_US:g}u", en=en),
+                      deck.rf_ports(), deck.held_code(MID_CODE), deck.no_trim_pins()])
+    control = f"tran 20n {stop_us:g}u 0 50n\nwrite {name}.raw i(vmps) v(en)"
+    deck.run(conditions, name, deck.build(conditions, f"glostack {name} at {conditions.name}",
+                                          body, control))
+    plot = raw.read_plot(conditions.folder / f"{name}.raw", "transient")
+    return plot["time"], plot["i(vmps)"]
+
+
+def body(conditions):
+    target = wanted_current(conditions)
+    us = 1e-6
+
+    t, i = transient(conditions, "startup_ramp", "vdd", RAMP_US + OBSERVE_US)
+    settles = {"ramp": settle_time(t, i, target, RAMP_US * us, (RAMP_US + OBSERVE_US) * us)}
+
+    on_again = EN_RISE_US + OBSERVE_US + OFF_US
+    en = (f"pwl(0 0 {EN_RISE_US}u 0 {EN_RISE_US + 0.01}u {conditions.vdd:g} "
+          f"{EN_RISE_US + OBSERVE_US}u {conditions.vdd:g} "
+          f"{EN_RISE_US + OBSERVE_US + 0.01}u 0 {on_again}u 0 "
+          f"{on_again + 0.01}u {conditions.vdd:g})")
+    t, i = transient(conditions, "startup_en", en, on_again + OBSERVE_US)
+    settles["en"] = settle_time(t, i, target, EN_RISE_US * us,
+                                (EN_RISE_US + OBSERVE_US) * us)
+    settles["en_again"] = settle_time(t, i, target, on_again * us,
+                                      (on_again + OBSERVE_US) * us)
+
+    bench.figure("iq_wanted_ma", target * 1e3)
+    for case, value in settles.items():
+        if value is not None:
+            bench.figure(f"settle_{case}_us", value / us)
+    failed = [case for case, value in settles.items() if value is None]
+    if failed:
+        print("the bias never settled after: " + ", ".join(failed), file=sys.stderr)
+        return
+    bench.figure("settle_us", max(settles.values()) / us)
+
+
+if __name__ == "__main__":
+    bench.main(body)

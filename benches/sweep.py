@@ -1,0 +1,51 @@
+"""Power sweep from -20 to +5 dBm available at the code stored at final test."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from glostack import bench, deck, drive, rf, trim  # noqa: E402
+
+LEVELS_DBM = [-20, -17] + list(range(-14, 6))
+CYCLES = 18             # a level: settling, then two windows that must agree
+WINDOW = 5
+
+
+def body(conditions):
+    final = trim.final_test_code(conditions)
+    plot, log = drive.run(conditions, final.code, LEVELS_DBM, CYCLES, "sweep")
+    bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the sweep deck")
+
+    readings = []
+    for k, level in enumerate(LEVELS_DBM):
+        last = (k + 1) * CYCLES
+        first = drive.window(plot, conditions, last - 2 * WINDOW, WINDOW)
+        second = drive.window(plot, conditions, last - WINDOW, WINDOW)
+        moved = drive.settled(first, second)
+        if moved:
+            raise rf.MeasureError(f"not settled at {level} dBm: {moved}")
+        readings.append(second)
+
+    p_out_dbm = [float(rf.dbm(w.p_out)) for w in readings]
+    gain_ss, op1db = rf.compression(LEVELS_DBM, p_out_dbm)
+    sat = max(range(len(readings)), key=lambda k: readings[k].p_out)
+
+    bench.figure("code", final.code)
+    bench.figure("psat_dbm", p_out_dbm[sat])
+    bench.figure("pae_sat_pct", readings[sat].pae)
+    bench.figure("pdc_sat_mw", readings[sat].p_dc * 1e3)
+    bench.figure("gain_ss_db", gain_ss)
+    if op1db is None:
+        print("op1db: the gain never fell 1 dB below its small-signal value",
+              file=sys.stderr)
+    else:
+        bench.figure("op1db_dbm", op1db)
+    for level, w in zip(LEVELS_DBM, readings):
+        print(f"# {level:+d} dBm: pout {10 * math.log10(w.p_out / 1e-3):.2f} dBm, "
+              f"pae {w.pae:.1f}%")
+
+
+if __name__ == "__main__":
+    bench.main(body)

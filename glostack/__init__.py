@@ -1,0 +1,1 @@
+"""Measurement and bench code for the glostack power amplifier."""

@@ -1,0 +1,117 @@
+"""RF transients at stepped input power, read over whole-cycle windows."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import deck, raw, rf
+
+PERIOD = 1.0 / deck.FREQ
+STEPS_PER_CYCLE = 64
+
+# a window is settled when the next one repeats it this closely
+SETTLED_POUT_DB = 0.05
+SETTLED_PDC_SHARE = 0.01
+SETTLED_GATE_V = 0.005
+IQ_NOMINAL = 6e-3
+
+STACK_GATES = ("xdut.g1", "xdut.xstk.g2", "xdut.xstk.g3", "xdut.xstk.g4")
+STACK_NODES = ("vss_ps", "xdut.s2", "xdut.xstk.s3", "xdut.xstk.s4", "xdut.d4")
+DRIVER_NODES = ("xdut.gd", "xdut.dd", "vss")
+
+
+def source_peak(p_avail_dbm):
+    """Open-circuit peak of a 50 ohm source with this available power."""
+    return math.sqrt(8.0 * deck.R_SOURCE * 1e-3 * 10 ** (p_avail_dbm / 10.0))
+
+
+def stepped_ports(levels_dbm, cycles_per_level):
+    """B-source sine whose amplitude steps at each level, ramped over a cycle."""
+    points = ["0", f"{source_peak(levels_dbm[0]):.6g}"]
+    for k in range(1, len(levels_dbm)):
+        t_step = k * cycles_per_level * PERIOD
+        points += [f"{t_step:.6e}", f"{source_peak(levels_dbm[k - 1]):.6g}",
+                   f"{t_step + PERIOD:.6e}", f"{source_peak(levels_dbm[k]):.6g}"]
+    envelope = "pwl(time, " + ", ".join(points) + ")"
+    return "\n".join([
+        "* stepped 50 ohm source and load",
+        f"brf rf_src 0 v = {envelope} * sin(2 * pi * {deck.FREQ:g} * time)",
+        "rsrc rf_src rf_in 50",
+        "rload rf_out 0 50",
+    ])
+
+
+def run(conditions, code, levels_dbm, cycles_per_level, name):
+    """One transient over all levels; returns the transient plot."""
+    stop = len(levels_dbm) * cycles_per_level * PERIOD
+    step = PERIOD / STEPS_PER_CYCLE
+    nodes = ["rf_src", "rf_in", "rf_out"] + list(STACK_GATES) + list(STACK_NODES) \
+        + list(DRIVER_NODES)
+    saved = " ".join(f"v({n})" for n in dict.fromkeys(nodes)) + " i(vvdd) i(vvps)"
+    body = deck.mission(conditions, code, stepped_ports(levels_dbm, cycles_per_level))
+    control = f"""op
+print i(vmps)
+{deck.fingerprint_lines()}
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
+write {name}.raw {saved}"""
+    text = deck.build(conditions, f"glostack {name} at {conditions.name}", body, control)
+    log = deck.run(conditions, name, text)
+    iq = deck.measured(log, "i(vmps)")
+    if not 0.5 * IQ_NOMINAL < iq < 1.5 * IQ_NOMINAL:
+        raise deck.SimError(f"the operating point has {1e3 * iq:.3f} mA in the stack: "
+                            "the bias did not start")
+    plot = raw.read_plot(conditions.folder / f"{name}.raw", "transient")
+    return plot, log
+
+
+@dataclass
+class Window:
+    p_out: float
+    p_in: float
+    p_dc: float
+    gates: tuple
+
+    @property
+    def pae(self):
+        return rf.pae(self.p_out, self.p_in, self.p_dc)
+
+
+def window(plot, conditions, first_cycle, cycles):
+    """Powers and mean gate voltages over whole cycles from first_cycle."""
+    t = plot["time"]
+    t0 = first_cycle * PERIOD
+    t1 = t0 + cycles * PERIOD
+    v_in = plot["v(rf_in)"]
+    i_in = (plot["v(rf_src)"] - v_in) / deck.R_SOURCE
+    p_dc = -(conditions.vdd * rf.mean(t, plot["i(vvdd)"], t0, t1)
+             + conditions.vps * rf.mean(t, plot["i(vvps)"], t0, t1))
+    gates = tuple(rf.mean(t, plot[f"v({g})"], t0, t1) for g in STACK_GATES)
+    return Window(p_out=rf.power_in_load(t, plot["v(rf_out)"], deck.R_LOAD,
+                                         deck.FREQ, t0, cycles),
+                  p_in=rf.power_into(t, v_in, i_in, deck.FREQ, t0, cycles),
+                  p_dc=p_dc, gates=gates)
+
+
+def settled(first, second):
+    """Reason why two successive windows differ too much, or None."""
+    d_pout = abs(10 * math.log10(second.p_out / first.p_out))
+    if d_pout > SETTLED_POUT_DB:
+        return f"output power moved {d_pout:.3f} dB"
+    d_pdc = abs(second.p_dc / first.p_dc - 1)
+    if d_pdc > SETTLED_PDC_SHARE:
+        return f"DC power moved {100 * d_pdc:.2f}%"
+    d_gate = max(abs(a - b) for a, b in zip(first.gates, second.gates))
+    if d_gate > SETTLED_GATE_V:
+        return f"a mean gate voltage moved {1e3 * d_gate:.1f} mV"
+    return None
+
+
+def peak_across(plot, first_cycle, cycles, high, low):
+    """Largest |v(high) - v(low)| over whole cycles from first_cycle."""
+    t = plot["time"]
+    inside = (t >= first_cycle * PERIOD) & (t <= (first_cycle + cycles) * PERIOD)
+
+    def node(n):
+        return 0.0 if n == "0" else plot[f"v({n})"][inside]
+    return float(np.max(np.abs(node(high) - node(low))))

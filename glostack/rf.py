@@ -1,0 +1,110 @@
+"""Power, efficiency, compression and stability from simulated waveforms."""
+
+import numpy as np
+
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    """A measurement whose input cannot give a figure."""
+
+
+def _window(t, t_start, t_stop):
+    if t_stop <= t_start:
+        raise MeasureError(f"empty window {t_start:g} to {t_stop:g} s")
+    if t_start < t[0] or t_stop > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s lies outside "
+                           f"the waveform ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > t_start) & (t < t_stop)
+    return np.concatenate(([t_start], t[inside], [t_stop]))
+
+
+def _on_grid(t, y, grid):
+    return np.interp(grid, t, y)
+
+
+def phasor(t, y, freq, t_start, cycles):
+    """Complex amplitude of y at freq over whole cycles from t_start.
+
+    The integral is taken on the simulator's own time points (trapezoid),
+    so an uneven step needs no resampling.
+    """
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"a window must hold whole cycles, not {cycles}")
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    t_stop = t_start + cycles / freq
+    grid = _window(t, t_start, t_stop)
+    values = _on_grid(t, y, grid)
+    kernel = np.exp(-2j * np.pi * freq * grid)
+    return 2.0 * _trapezoid(values * kernel, grid) / (t_stop - t_start)
+
+
+def mean(t, y, t_start, t_stop):
+    """Time average of y over a window."""
+    t = np.asarray(t, dtype=float)
+    grid = _window(t, t_start, t_stop)
+    return _trapezoid(_on_grid(t, np.asarray(y, dtype=float), grid), grid) / (t_stop - t_start)
+
+
+def power_into(t, v, i, freq, t_start, cycles):
+    """Fundamental power flowing with current i into a port at voltage v."""
+    v1 = phasor(t, v, freq, t_start, cycles)
+    i1 = phasor(t, i, freq, t_start, cycles)
+    return 0.5 * float(np.real(v1 * np.conj(i1)))
+
+
+def power_in_load(t, v, resistance, freq, t_start, cycles):
+    """Fundamental power in a resistor with voltage v across it."""
+    v1 = phasor(t, v, freq, t_start, cycles)
+    return abs(v1) ** 2 / (2.0 * resistance)
+
+
+def dbm(watts):
+    watts = np.asarray(watts, dtype=float)
+    if np.any(watts <= 0):
+        raise MeasureError("power must be positive to be given in dBm")
+    return 10.0 * np.log10(watts / 1e-3)
+
+
+def pae(p_out, p_in, p_dc):
+    """Power-added efficiency, in percent, with p_dc the DC power of both rails."""
+    if p_dc <= 0:
+        raise MeasureError(f"DC power {p_dc:g} W is not positive")
+    return 100.0 * (p_out - p_in) / p_dc
+
+
+def compression(p_in_dbm, p_out_dbm, small_signal_points=3):
+    """Small-signal gain and output 1 dB compression point of a power sweep.
+
+    The gain reference is the mean gain of the lowest input steps. The
+    compression point is interpolated where the gain first falls 1 dB below
+    it, after the largest gain (a class-AB stage expands before it
+    compresses). Returns (gain_ss_db, op1db_dbm or None).
+    """
+    p_in = np.asarray(p_in_dbm, dtype=float)
+    p_out = np.asarray(p_out_dbm, dtype=float)
+    if p_in.size != p_out.size or p_in.size < small_signal_points + 2:
+        raise MeasureError("a sweep needs matching power lists with several steps")
+    if np.any(np.diff(p_in) <= 0):
+        raise MeasureError("input power must rise through the sweep")
+    gain = p_out - p_in
+    gain_ss = float(np.mean(gain[:small_signal_points]))
+    drop = gain - (gain_ss - 1.0)
+    start = int(np.argmax(gain))
+    for k in range(max(start, 1), gain.size):
+        if drop[k] <= 0 < drop[k - 1]:
+            share = drop[k - 1] / (drop[k - 1] - drop[k])
+            return gain_ss, float(p_out[k - 1] + share * (p_out[k] - p_out[k - 1]))
+    return gain_ss, None
+
+
+def rollett(s11, s12, s21, s22):
+    """Rollett K and |delta| for arrays of two-port S-parameters."""
+    s11, s12, s21, s22 = (np.asarray(x, dtype=complex) for x in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    denominator = 2.0 * np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise MeasureError("S12*S21 is zero: K is undefined")
+    k = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / denominator
+    return k, np.abs(delta)

@@ -1,0 +1,66 @@
+"""Rules on the hand-written netlists of spice/."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+}
+MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
+
+
+def cards(path):
+    """Logical lines, continuations joined, comments and inline comments dropped."""
+    joined = []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def own_subcircuits():
+    names = set()
+    for path in SPICE.glob("*.spice"):
+        for card in cards(path):
+            match = re.match(r"(?i)\.subckt\s+(\S+)", card)
+            if match:
+                names.add(match.group(1).lower())
+    return names
+
+
+FILES = sorted(SPICE.glob("*.spice"))
+
+
+@pytest.mark.parametrize("path", FILES, ids=lambda p: p.name)
+def test_instances(path):
+    own = own_subcircuits()
+    for card in cards(path):
+        if not card.lower().startswith("x"):
+            continue
+        words = card.split()
+        positional = [w for w in words[1:] if "=" not in w]
+        model = positional[-1].lower()
+        assert model in KIT_DEVICES | own, f"{path.name}: '{model}' is not allowed: {card}"
+        params = {w.split("=")[0].lower() for w in words if "=" in w}
+        if model in MOS:
+            missing = {"ad", "as", "pd", "ps"} - params
+            assert not missing, f"{path.name}: {sorted(missing)} missing on {words[0]}"
+        if model in own:
+            assert "m" not in params, f"{path.name}: m= on own subcircuit {words[0]}"
+
+
+@pytest.mark.parametrize("path", FILES, ids=lambda p: p.name)
+def test_no_active_elements(path):
+    for card in cards(path):
+        letter = card[0].lower()
+        assert letter not in "vibefghsw", f"{path.name}: ideal element {card}"
+        assert letter != "m", f"{path.name}: bare MOS card {card} (use the kit subcircuit)"
