@@ -8,7 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostack import bench, deck, drive, rf, trim  # noqa: E402
 
 FULL_DRIVE_DBM = 5
-CYCLES = 40
+# The gate networks and g1 take about 60 cycles to settle after drive starts,
+# so peaks are read over the last 20 of 120, once the two halves agree.
+CYCLES = 120
 PEAK_CYCLES = 20
 
 
@@ -35,9 +37,7 @@ def body(conditions):
     gd, dd, vss = drive.DRIVER_NODES
     driver = max(drive.peak_across(plot, start, PEAK_CYCLES, a, b)
                  for a, b in ((dd, vss), (gd, dd), (gd, vss)))
-    g1_mean = second.gates[0]
-    g1_peak = max(drive.peak_across(plot, start, PEAK_CYCLES, gates[0], "0") - g1_mean,
-                  0.0)
+    g1_peak = drive.swing_peak(plot, start, PEAK_CYCLES, drive.G1)
 
     bench.figure("code", final.code)
     bench.figure("vstress_v", stress)

@@ -21,7 +21,7 @@ write sparam.raw S_1_1 S_1_2 S_2_1 S_2_2""")
     log = deck.run(conditions, "sparam", text)
     bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the S-parameter deck")
 
-    plot = raw.read_plot(conditions.folder / "sparam.raw", "s-param")
+    plot = raw.read_plot(conditions.folder / "sparam.raw", "sp analysis")
     freq = plot["frequency"]
     s11, s12, s21, s22 = (plot[n] for n in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
     if freq.size < 200:

@@ -8,9 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from glostack import bench, deck, drive, rf, trim  # noqa: E402
 
-LEVELS_DBM = [-20, -17] + list(range(-14, 6))
-CYCLES = 18             # a level: settling, then two windows that must agree
-WINDOW = 5
+LEVELS_DBM = [-20, -15, -10] + list(range(-8, 6))
+# A level is 56 cycles: at ss the gate networks need about 40 to follow a 1 dB step,
+# then two windows of 6 cycles must agree.
+CYCLES = 56
+WINDOW = 6
 
 
 def body(conditions):

@@ -159,7 +159,7 @@ def build(conditions, title, body, control):
 # instance paths used for the mismatch fingerprint
 FINGERPRINT = (
     "@m.xdut.xstk.xm1.msky130_fd_pr__nfet_01v8[delvto]",
-    "@m.xdut.xrep.xm1.msky130_fd_pr__nfet_01v8[delvto]",
+    "@m.xdut.xrep.xmrep.msky130_fd_pr__nfet_01v8[delvto]",
 )
 
 
@@ -191,12 +191,11 @@ def run(conditions, name, text):
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode} on {deck}; see {log}")
-    for pattern in (r"(?im)^\s*error\b", r"(?i)simulation interrupted",
-                    r"(?i)timestep too small", r"(?i)no such vector"):
+    for pattern in (r"(?im)^\s*error\b.*$", r"(?i)simulation interrupted.*$",
+                    r"(?i)timestep too small.*$", r"(?i)no such vector.*$"):
         match = re.search(pattern, result.stdout)
         if match:
-            line = result.stdout[match.start():].splitlines()[0]
-            raise SimError(f"{deck}: '{line.strip()}'; see {log}")
+            raise SimError(f"{deck}: '{match.group(0).strip()}'; see {log}")
     return result.stdout
 
 

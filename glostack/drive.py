@@ -16,7 +16,9 @@ SETTLED_PDC_SHARE = 0.01
 SETTLED_GATE_V = 0.005
 IQ_NOMINAL = 6e-3
 
-STACK_GATES = ("xdut.g1", "xdut.xstk.g2", "xdut.xstk.g3", "xdut.xstk.g4")
+# device gates behind the bottom gate's series resistor, and the g1 pin
+STACK_GATES = ("xdut.xstk.g1i", "xdut.xstk.g2", "xdut.xstk.g3", "xdut.xstk.g4")
+G1 = "xdut.g1"
 STACK_NODES = ("vss_ps", "xdut.s2", "xdut.xstk.s3", "xdut.xstk.s4", "xdut.d4")
 DRIVER_NODES = ("xdut.gd", "xdut.dd", "vss")
 
@@ -33,6 +35,8 @@ def stepped_ports(levels_dbm, cycles_per_level):
         t_step = k * cycles_per_level * PERIOD
         points += [f"{t_step:.6e}", f"{source_peak(levels_dbm[k - 1]):.6g}",
                    f"{t_step + PERIOD:.6e}", f"{source_peak(levels_dbm[k]):.6g}"]
+    t_end = len(levels_dbm) * cycles_per_level * PERIOD
+    points += [f"{t_end:.6e}", f"{source_peak(levels_dbm[-1]):.6g}"]
     envelope = "pwl(time, " + ", ".join(points) + ")"
     return "\n".join([
         "* stepped 50 ohm source and load",
@@ -46,14 +50,14 @@ def run(conditions, code, levels_dbm, cycles_per_level, name):
     """One transient over all levels; returns the transient plot."""
     stop = len(levels_dbm) * cycles_per_level * PERIOD
     step = PERIOD / STEPS_PER_CYCLE
-    nodes = ["rf_src", "rf_in", "rf_out"] + list(STACK_GATES) + list(STACK_NODES) \
+    nodes = ["rf_src", "rf_in", "rf_out", G1] + list(STACK_GATES) + list(STACK_NODES) \
         + list(DRIVER_NODES)
     saved = " ".join(f"v({n})" for n in dict.fromkeys(nodes)) + " i(vvdd) i(vvps)"
     body = deck.mission(conditions, code, stepped_ports(levels_dbm, cycles_per_level))
     control = f"""op
 print i(vmps)
 {deck.fingerprint_lines()}
-tran {step:.6e} {stop:.6e} 0 {step:.6e}
+tran {step:.10e} {stop:.10e} 0 {step:.10e}
 write {name}.raw {saved}"""
     text = deck.build(conditions, f"glostack {name} at {conditions.name}", body, control)
     log = deck.run(conditions, name, text)
@@ -105,6 +109,16 @@ def settled(first, second):
     if d_gate > SETTLED_GATE_V:
         return f"a mean gate voltage moved {1e3 * d_gate:.1f} mV"
     return None
+
+
+def swing_peak(plot, first_cycle, cycles, node):
+    """Largest excursion of v(node) from its mean over whole cycles."""
+    t = plot["time"]
+    t0 = first_cycle * PERIOD
+    t1 = t0 + cycles * PERIOD
+    values = plot[f"v({node})"]
+    inside = (t >= t0) & (t <= t1)
+    return float(np.max(np.abs(values[inside] - rf.mean(t, values, t0, t1))))
 
 
 def peak_across(plot, first_cycle, cycles, high, low):

@@ -12,9 +12,12 @@ class MeasureError(Exception):
 def _window(t, t_start, t_stop):
     if t_stop <= t_start:
         raise MeasureError(f"empty window {t_start:g} to {t_stop:g} s")
-    if t_start < t[0] or t_stop > t[-1] * (1 + 1e-12):
+    # a stop time printed to the simulator loses its last digits
+    slack = 1e-9 * (t[-1] - t[0])
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
         raise MeasureError(f"window {t_start:g} to {t_stop:g} s lies outside "
                            f"the waveform ({t[0]:g} to {t[-1]:g} s)")
+    t_start, t_stop = max(t_start, t[0]), min(t_stop, t[-1])
     inside = (t > t_start) & (t < t_stop)
     return np.concatenate(([t_start], t[inside], [t_stop]))
 

@@ -1,16 +1,21 @@
 """The production trim, with trim_sar in d_cosim against the transistors."""
 
+import shutil
 from dataclasses import dataclass
 
 from . import deck
 
 COSIM = deck.ROOT / "build" / "trim_sar_cosim.vvp"
 
+# ngspice folds the case of the whole .model line, so the controller is copied
+# into the run folder and named there in lower case
+COSIM_LOCAL = "trim_sar_cosim.vvp"
+
 # The tester sinks 6 mA / 4 plus half an LSB, because the search keeps the
 # last code at which the replica was still too weak.
 REPLICA_RATIO = 4
 IQ_TARGET_MA = 6.0
-LSB_SHARE = 0.0176
+LSB_SHARE = 0.02
 ITRIM_MA = IQ_TARGET_MA / REPLICA_RATIO * (1 + LSB_SHARE / 2)
 
 CLOCK_PERIOD_US = 1.0
@@ -32,19 +37,21 @@ class TrimResult:
 
 
 def _sar(itrim_ma):
-    return f"""* tester: trim clock, reset, start, and the itrim sink with 0.2 V compliance
+    return f"""* tester: trim clock, reset, start, and the itrim sink with 0.2 V compliance.
+* The sink is released after done, before the idle reading.
 vclk clk_a 0 pulse(0 1.8 0.5u 2n 2n 0.498u 1u)
 vrst rst_a 0 pwl(0 0 2u 0 2.002u 1.8)
 vstart start_a 0 pwl(0 0 {START_US}u 0 {START_US + 0.002}u 1.8 {START_US + 1}u 1.8 {START_US + 1.002}u 0)
 vload load_a 0 0
 vcode code_a 0 0
-bitrim itrim 0 i = {itrim_ma * 1e-3:.6e} * min(1, max(0, v(itrim) / 0.2)) * min(1, time / 1u)
+bitrim itrim 0 i = {itrim_ma * 1e-3:.6e} * min(1, max(0, v(itrim) / 0.2)) * v(itrim_on)
+vitrim_on itrim_on 0 pwl(0 0 1u 1 {DONE_US + 0.5}u 1 {DONE_US + 0.6}u 0)
 ritrim itrim 0 1meg
 * trim_sar in Icarus
 aadc [clk_a rst_a start_a load_a code_a code_a code_a code_a code_a cmp] [dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] adcb
 .model adcb adc_bridge in_low=0.6 in_high=1.2
 asar [dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] [dd4 dd3 dd2 dd1 dd0 dsen ddone derr] sarm
-.model sarm d_cosim simulation="ivlng" sim_args=["{COSIM}"]
+.model sarm d_cosim simulation="ivlng" sim_args=["{COSIM_LOCAL}"]
 adac [dd4 dd3 dd2 dd1 dd0 dsen ddone derr] [sar4 sar3 sar2 sar1 sar0 sar_sen sar_done sar_err] dacb
 .model dacb dac_bridge out_low=0 out_high=1.8 t_rise=1n t_fall=1n
 * sar outputs through a logic driver's 500 ohm
@@ -76,6 +83,8 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim"):
     """Power up, reset, trim, then idle with sense_en low."""
     if not COSIM.exists():
         raise deck.SimError(f"{COSIM} is missing: run 'make rtl' first")
+    conditions.folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(COSIM, conditions.folder / COSIM_LOCAL)
     body = "\n".join([
         deck.supplies(conditions.vdd, conditions.vps),
         deck.rf_ports(),

@@ -8,7 +8,7 @@ xin   rf_in gd vb_drv vss match_in
 xdrv  gd dd vss pa_driver
 xint  dd g1 vdd vss vss_ps match_inter
 xstk  g1 vb_ps d4 s2 vps vss vss_ps pa_stack
-xout  d4 rf_out vps vss match_out
+xout  d4 rf_out vps vss_ps match_out
 
 * bias and trim
 xbias vdd vss en dac4 dac3 dac2 dac1 dac0 vb_ps vb_drv pa_bias

@@ -1,0 +1,25 @@
+* match_in: rf_in to driver gate
+
+.subckt match_in rf_in gd vb_drv vss
+
+* DC block and series coil
+* 3.1 pF: DC block, 13 ohm at 2.4 GHz
+XCB1 rf_in nb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+XCB2 rf_in nb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* 3 nH, Q of 10: with the block, tunes out the gate and Miller capacitance
+linput nb ninput 3n
+rinput ninput gd 4.524
+
+* gate shunt
+* About 110 ohm to vb_drv. It sets the real part for S11 and keeps the gate swing at
+* full drive near 0.7 V, so the driver's Vgs stays under 1.8 V. A larger value buys
+* gain but costs Rollett K at ff_cold.
+XR1 gd vb_drv vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+XR2 gd vb_drv vss sky130_fd_pr__res_high_po w=5.73 l=2.6
+
+* vb_drv decoupling
+* 3.6 pF: 18 ohm at 2.4 GHz against the 110 ohm shunt
+XCD1 vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 vb_drv vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+.ends match_in

@@ -1,0 +1,40 @@
+* match_inter: driver load and coupling to g1
+
+.subckt match_inter dd g1 vdd vss vss_ps
+
+* feed resistor
+* 129 ohm in three pieces of 2 mA each, for a drain near 1.0 V at 6 mA. Under drive
+* the driver's mean current rises and the extra drop here lowers the drain, which is
+* what sets the clip level.
+XRF1 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
+XRF2 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
+XRF3 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
+
+* cold end decoupling
+* 7.2 pF: 9 ohm at 2.4 GHz
+XCF1 vf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2 vf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3 vf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4 vf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* feed coil
+* 2.9 nH, Q of 10: resonates the divider and the g1 gate at 2.4 GHz
+lfeed vf nfeed 2.9n
+rfeed nfeed dd 4.373
+
+* divider into g1
+* 3.8 pF series: about 0.77 of the clipped drain swing reaches g1 (0.59 V at ff_cold)
+XCS1 dd g1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCS2 dd g1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* 0.29 pF shunt: fine trim of the ratio
+XCP g1 vss_ps sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ground tie
+* 78 pF between the two grounds closes the g1 charging loop (driver source on vss,
+* stack source on vss_ps) on chip. Without it that current crosses both ground bonds,
+* and the bounce on vss rectifies in the vb_ps diode and pulls the stack's bias down.
+* Half of it left a K of 1.03 near 1.1 GHz at ff_cold.
+XCGT1 vss vss_ps sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+XCGT2 vss vss_ps sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+
+.ends match_inter

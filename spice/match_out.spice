@@ -1,0 +1,42 @@
+* match_out: stack drain to 50 ohm output
+
+.subckt match_out d4 rf_out vps vss
+
+* choke and DC block
+* The choke is also the shunt arm of a high-pass L-section with the DC block, so d4 sees
+* about 49+8j ohm, the load that gave the most power with the stack's own output
+* capacitance in place.
+* 4.3 nH, Q of 10
+lchoke vps nchoke 4.3n
+rchoke nchoke d4 6.48
+* 3.5 pF
+XCB d4 rf_out sky130_fd_pr__cap_mim_m3_1 w=41.68 l=41.68
+
+* stability trap
+* Series trap at 3.56 GHz, damped by its own coil loss. At ss the stack has K below 1
+* from 2.75 to 4.6 GHz without it. It costs about 0.3 dB at 2.4 GHz.
+* 10 nH, Q of 10
+ltrap d4 ntrap 10n
+rtrap ntrap ntrapc 15.08
+* 0.2 pF
+XCT ntrapc vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* vps decoupling
+* 10 pF
+XCD vps vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
+* 40 pF behind about 8 ohm to damp the supply bond near 1.3 GHz
+XRDA vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDB vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDC vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDD vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDE vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDF vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDG vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDH vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDI vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDJ vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDK vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRDL vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
+
+.ends match_out
