@@ -3,12 +3,12 @@
 .subckt match_inter dd g1 vdd vss vss_ps
 
 * feed resistor
-* 129 ohm in three pieces of 2 mA each, for a drain near 1.0 V at 6 mA. Under drive
+* 150 ohm in three pieces of 2 mA each, for a drain near 0.9 V at 6 mA. Under drive
 * the driver's mean current rises and the extra drop here lowers the drain, which is
-* what sets the clip level.
-XRF1 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
-XRF2 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
-XRF3 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=5.57
+* what sets the clip level. 129 ohm let the drain reach 2.06 V at ff_cold.
+XRF1 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+XRF2 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+XRF3 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=7.5
 
 * cold end decoupling
 * 7.2 pF: 9 ohm at 2.4 GHz

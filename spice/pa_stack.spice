@@ -18,19 +18,28 @@ XM4 d4 g4 s4 s4 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 m=120 mult=120 ad=1.4 a
 XRB g1 vb_ps vss sky130_fd_pr__res_high_po w=4 l=1
 * 20 pF: vb_ps quiet at RF, so the low feed does not leak g1's swing into the bias
 XCVB vb_ps vss_ps sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* About 20 ohm in series with the bottom gate, together with about 50 ohm at gate 2.
-* Without both, Rollett K goes negative from 2.5 to 10 GHz through the vss_ps bond
-* inductance. They cost about 2 dB of Psat at tt.
+
+* bottom gate damping
+* About 10 ohm in series with the bottom gate, with about 25 ohm at gate 2. Without
+* them K goes negative from 2.5 to 10 GHz through the vss_ps bond. Twice these values
+* were needed before the two grounds were tied at RF, and cost 2.5 dB of Psat.
 XRS1A g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRS1B g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRS1C g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRS1D g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRS1E g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRS1F g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRS1G g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRS1H g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRS1I g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRS1J g1 g1i vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * gate RF networks
 * 4 pF: enough to ground gate 2, small enough for a 4 ns tap time constant
 XRG2A g2 n2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XRG2B g2 n2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRG2C g2 n2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRG2D g2 n2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 XC2 n2 vss_ps sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 * 1.2 pF, larger values cost K margin near 3.5 GHz
 XRG3A g3 n3 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
