@@ -119,8 +119,10 @@ Severity is *serious* where the case breaks a binding row or the trim, and
        about 15 cycles a step. A settled peak above 2.0 V could read below.
      - The sweep and overdrive accept a window only when the next one
        repeats it (output power within 0.05 dB, DC power within 1%, mean
-       gate voltages within 5 mV) and otherwise print no figure. The stack's
-       gate networks are sized for short time constants.
+       gate voltages within 5 mV) and otherwise print no figure. The g1 feed
+       was cut from 17 kohm to about 180 ohm. The cycle counts follow from
+       the settling seen at ss: 56 cycles a sweep level (952 in all, above
+       the plan's 400) and 120 for overdrive.
      - ``sweep`` and ``overdrive`` benches.
    * - R3
      - serious
@@ -131,3 +133,26 @@ Severity is *serious* where the case breaks a binding row or the trim, and
        en low, and again after 2 us off. settle_us is the longest of the
        three, with no number when any fails.
      - ``startup`` row.
+
+Changes since the plan
+----------------------
+
+The first cut changed the plan in these places. Each was worked through
+the same cases (headroom, stability and start-up at the worst corner) with
+the benches above.
+
+- The two grounds are tied on chip by 78 pF in match_inter. The current that
+  charges g1 flows from the driver's source on vss to the stack's source on
+  vss_ps. Without the tie it crossed both ground bonds, vss bounced, and the
+  vb_ps diode rectified the bounce, so vb_ps fell from 0.72 to 0.58 V at full
+  drive. The stack current on vss_ps is still read alone, because the tie
+  carries no DC.
+- match_out's supply decoupling returns on vss_ps, the stack's own ground.
+  On vss the whole amplifier had a Rollett K of -1.2 at 3.0 GHz.
+- g1 and the replica gate are fed from vb_ps through about 180 ohm each, with
+  20 pF on vb_ps, in place of a 20 um long res_high_po (see R2).
+- The trim comparator is the five-transistor OTA followed by a pfet gain
+  stage that copies the OTA load, then the inverter. The plain OTA into the
+  inverter left 2 to 5 mV of systematic offset.
+- Every multiplied kit MOS device is written ``m=N mult=N``, because the kit
+  passes ``mult`` only to its mismatch term.
