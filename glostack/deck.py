@@ -192,7 +192,8 @@ def run(conditions, name, text):
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     for pattern in (r"(?im)^\s*error\b.*$", r"(?i)simulation interrupted.*$",
-                    r"(?i)timestep too small.*$", r"(?i)no such vector.*$"):
+                    r"(?i)timestep too small.*$", r"(?i)no such vector.*$",
+                    r"(?i)mismatched xspice/co-simulator.*$"):
         match = re.search(pattern, result.stdout)
         if match:
             raise SimError(f"{deck}: '{match.group(0).strip()}'; see {log}")

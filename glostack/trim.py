@@ -7,8 +7,8 @@ from . import deck
 
 COSIM = deck.ROOT / "build" / "trim_sar_cosim.vvp"
 
-# ngspice folds the case of the whole .model line, so the controller is copied
-# into the run folder and named there in lower case
+# ngspice lower-cases the .model line, so a path with capitals is not found.
+# The controller is copied into the run folder and named there in lower case.
 COSIM_LOCAL = "trim_sar_cosim.vvp"
 
 # The tester sinks 6 mA / 4 plus half an LSB, because the search keeps the
@@ -18,7 +18,6 @@ IQ_TARGET_MA = 6.0
 LSB_SHARE = 0.02
 ITRIM_MA = IQ_TARGET_MA / REPLICA_RATIO * (1 + LSB_SHARE / 2)
 
-CLOCK_PERIOD_US = 1.0
 START_US = 3.2          # start is sampled on the clock edge at 3.5 us
 DONE_US = 23.5          # 21 clocks later
 IDLE_US = 5.0
