@@ -28,6 +28,10 @@ def source_peak(p_avail_dbm):
     return math.sqrt(8.0 * deck.R_SOURCE * 1e-3 * 10 ** (p_avail_dbm / 10.0))
 
 
+def duration(levels_dbm, cycles_per_level):
+    return len(levels_dbm) * cycles_per_level * PERIOD
+
+
 def stepped_ports(levels_dbm, cycles_per_level):
     """B-source sine whose amplitude steps at each level, ramped over a cycle."""
     points = ["0", f"{source_peak(levels_dbm[0]):.6g}"]
@@ -35,8 +39,8 @@ def stepped_ports(levels_dbm, cycles_per_level):
         t_step = k * cycles_per_level * PERIOD
         points += [f"{t_step:.6e}", f"{source_peak(levels_dbm[k - 1]):.6g}",
                    f"{t_step + PERIOD:.6e}", f"{source_peak(levels_dbm[k]):.6g}"]
-    t_end = len(levels_dbm) * cycles_per_level * PERIOD
-    points += [f"{t_end:.6e}", f"{source_peak(levels_dbm[-1]):.6g}"]
+    points += [f"{duration(levels_dbm, cycles_per_level):.6e}",
+               f"{source_peak(levels_dbm[-1]):.6g}"]
     envelope = "pwl(time, " + ", ".join(points) + ")"
     return "\n".join([
         "* stepped 50 ohm source and load",
@@ -48,7 +52,7 @@ def stepped_ports(levels_dbm, cycles_per_level):
 
 def run(conditions, code, levels_dbm, cycles_per_level, name):
     """One transient over all levels; returns the transient plot."""
-    stop = len(levels_dbm) * cycles_per_level * PERIOD
+    stop = duration(levels_dbm, cycles_per_level)
     step = PERIOD / STEPS_PER_CYCLE
     nodes = ["rf_src", "rf_in", "rf_out", G1] + list(STACK_GATES) + list(STACK_NODES) \
         + list(DRIVER_NODES)
@@ -83,9 +87,7 @@ class Window:
 
 def window(plot, conditions, first_cycle, cycles):
     """Powers and mean gate voltages over whole cycles from first_cycle."""
-    t = plot["time"]
-    t0 = first_cycle * PERIOD
-    t1 = t0 + cycles * PERIOD
+    t, t0, t1, _ = _span(plot, first_cycle, cycles)
     v_in = plot["v(rf_in)"]
     i_in = (plot["v(rf_src)"] - v_in) / deck.R_SOURCE
     p_dc = -(conditions.vdd * rf.mean(t, plot["i(vvdd)"], t0, t1)
@@ -111,21 +113,22 @@ def settled(first, second):
     return None
 
 
-def swing_peak(plot, first_cycle, cycles, node):
-    """Largest excursion of v(node) from its mean over whole cycles."""
+def _span(plot, first_cycle, cycles):
+    """Time points, bounds and mask of whole cycles from first_cycle."""
     t = plot["time"]
     t0 = first_cycle * PERIOD
     t1 = t0 + cycles * PERIOD
+    return t, t0, t1, (t >= t0) & (t <= t1)
+
+
+def swing_peak(plot, first_cycle, cycles, node):
+    """Largest excursion of v(node) from its mean over whole cycles."""
+    t, t0, t1, inside = _span(plot, first_cycle, cycles)
     values = plot[f"v({node})"]
-    inside = (t >= t0) & (t <= t1)
     return float(np.max(np.abs(values[inside] - rf.mean(t, values, t0, t1))))
 
 
 def peak_across(plot, first_cycle, cycles, high, low):
     """Largest |v(high) - v(low)| over whole cycles from first_cycle."""
-    t = plot["time"]
-    inside = (t >= first_cycle * PERIOD) & (t <= (first_cycle + cycles) * PERIOD)
-
-    def node(n):
-        return 0.0 if n == "0" else plot[f"v({n})"][inside]
-    return float(np.max(np.abs(node(high) - node(low))))
+    inside = _span(plot, first_cycle, cycles)[3]
+    return float(np.max(np.abs(plot[f"v({high})"][inside] - plot[f"v({low})"][inside])))
