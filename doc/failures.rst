@@ -106,7 +106,7 @@ Trim range at ss_cold (fixed by the second bias generator)
    trims at ss conditions ended on code 31. The DAC copied the sense device at
    another Vsd than its diode, the reference followed temperature, and the
    vb_ps diode sat at its own Vgs while the bottom device's drain followed
-   vps/4. The second bias generator (doc/bias_plan.rst) sums a CTAT and a
+   vps/4. The second bias generator (Bias and trim plan) sums a CTAT and a
    PTAT current, cascodes every DAC unit, and holds a 1:20 reference device
    at the filtered s2 with a loop. The held current now drifts -0.5 to +0.5%
    over temperature and each supply (``make drift``).
@@ -143,6 +143,16 @@ Loop bench broken at the wrong node
 First search 6.5% high
    The reference device's 0.3 mA returns on vss_ps and is part of the
    reading. The first itrim is scaled by 20/21 to match.
+
+One clock counted twice by the controller
+   At ss_cold one trim in 20 raised done a clock early, and the trim bench
+   read cmp as unsettled at the last decision (settle_lsb of 1 in two of
+   100 samples). The adc_bridge in front of trim_sar had an unknown band
+   from 0.6 to 1.2 V. When a time point fell inside it on a 2 ns clock
+   edge, Icarus saw 0, X and then 1, which is two rising edges, so the
+   phase counter skipped a step. The bridge now has one threshold at 0.9 V,
+   and every done edge of 40 trims at ss_cold lands on its clock (20
+   samples, settle_lsb at most 0.086).
 
 DAC span too narrow for the reference device's mismatch
    With 50 base units one corner trim at ss_cold ended on code 31 and ff trims
@@ -269,7 +279,7 @@ Crossings
 
 Gain short at the fast, hot, low-supply crossing (*open*)
    At ff, 85 C, 1.62 V and 2.7 V the small-signal gain is 14.13 dB against
-   15 dB (``make crossings``, doc/crossings.rst). ff_hot at its own 1.98 V
+   15 dB (``make crossings``, recorded in Crossings). ff_hot at its own 1.98 V
    and 3.3 V gives 16.5 dB; the cause at the low rails was not analysed yet.
    Every other figure of the trim, sparam and startup benches
    held at the four crossings. The case stays listed in ``signoff/pending``

@@ -123,9 +123,11 @@ def _tester(searches, itrim_ma, calibrate):
         "bitrim itrim 0 i = v(level) * 1e-3 * min(1, max(0, v(itrim) / 0.2))",
         "ritrim itrim 0 1meg",
         "* trim_sar in Icarus",
+        "* One threshold, no unknown band: a time point inside the band turned a",
+        "* clock edge into 0-X-1, which Icarus counts as two rising edges.",
         "aadc [clk_a rst_a start_a load_a code_a code_a code_a code_a code_a cmp] "
         "[dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] adcb",
-        ".model adcb adc_bridge in_low=0.6 in_high=1.2",
+        ".model adcb adc_bridge in_low=0.9 in_high=0.9",
         "asar [dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] "
         "[dd4 dd3 dd2 dd1 dd0 dsen ddone derr] sarm",
         f'.model sarm d_cosim simulation="ivlng" sim_args=["{COSIM_LOCAL}"]',
