@@ -1,0 +1,331 @@
+glostack datasheet
+==================
+
+glostack is a 2.4 GHz transmit power amplifier hard macro on SKY130 for the
+radio of a wearable health patch. A class-AB common-source driver on vdd
+(1.62 to 1.98 V) drives a stack of four 1.8 V nfets on vps (2.7 to 3.3 V)
+into 50 ohm. The stack splits the drain swing four ways, so each device stays
+within its rating while the optimum load stays near 50 ohm. Gates 2 to 4 take
+their DC from a ladder that tracks Vgs and their RF share through series RC
+networks, and devices 2 to 4 each sit in a deep n-well tied to their own
+drain.
+
+The bias generator sets the bottom device's gate (vb_ps) through a loop that
+holds a 1:20 reference device at the filtered DC voltage of s2, the bottom
+drain, so the stack's current at a given code moves by about 0.5% at most
+over temperature and over either supply (Held-code drift record). The loop never senses the stack's own
+current, so the mean current can rise freely under drive. The quiescent
+current is set to 6 mA at final test by a successive-approximation
+controller (trim_sar), a 5-bit current DAC and a quarter-size replica of the
+bottom device, and the host loads the stored code in mission mode.
+
+Every figure below names the run that made it. The power stage (pa_stack) is
+simulated from its extracted layout. The other blocks are schematics with
+estimated wire loads, which signoff labels "schematic" for the whole run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Kind
+     - Description
+   * - rf_in, rf_out
+     - RF
+     - 50 ohm, AC-coupled on chip
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V: driver, bias, replica, comparator, logic
+   * - vps
+     - supply
+     - 2.7 to 3.3 V: power stage through match_out, and its gate ladder
+   * - vss, vss_ps
+     - ground
+     - vss_ps is the return of the stack, the replica and the bias's
+       reference device, tied to vss on chip only through 78 pF, so that the
+       stack current can be read alone
+   * - en
+     - logic in
+     - Bias on
+   * - sense_en
+     - logic in
+     - Replica and comparator on (from trim_sar)
+   * - dac4 to dac0
+     - logic in
+     - Trim code (from trim_sar)
+   * - cmp
+     - logic out
+     - Comparator decision, high when the replica is too weak
+   * - itrim
+     - analog in
+     - Reference current sunk by the tester during trim
+
+The controller trim_sar is a separate logic block with the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - Trim clock, 1 MHz
+   * - rst_n
+     - in
+     - Asynchronous reset, active low: code 10000, done and err low
+   * - start
+     - in
+     - Starts a search, sampled on the rising clock edge
+   * - load, code_in[4:0]
+     - in
+     - Writes code_in to dac when idle
+   * - cmp
+     - in
+     - From the macro's cmp, through a two-flop synchroniser
+   * - dac[4:0]
+     - out
+     - To dac4 to dac0
+   * - sense_en
+     - out
+     - High while a search runs
+   * - done, err
+     - out
+     - Search finished; search ended on code 0 or 31
+
+Operating conditions
+--------------------
+
+The rows are judged at five corners of process, supply and temperature.
+Slow corners take high resistors and capacitors, fast corners low ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 15
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - vps (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - 1.8
+     - 3.0
+     - 25
+   * - ss_hot
+     - ss
+     - 1.62
+     - 2.7
+     - 85
+   * - ss_cold
+     - ss
+     - 1.62
+     - 2.7
+     - -40
+   * - ff_cold
+     - ff
+     - 1.98
+     - 3.3
+     - -40
+   * - ff_hot
+     - ff
+     - 1.98
+     - 3.3
+     - 85
+
+Every bench first trims the die at final-test conditions (its own process
+and mismatch sample, 25 C, nominal supplies) and then runs at the corner with
+that stored code on the dac pins, as a shipped part does.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Output power, gain and efficiency
+---------------------------------
+
+The sweep steps the available input power from -20 to +5 dBm in one
+transient, 56 cycles a level. Gain is the output power less the available
+input power.
+
+.. image:: pout_gain_pae.png
+   :alt: Pout, gain and PAE against available input power at every corner
+
+S-parameters
+------------
+
+.. image:: sparam.png
+   :alt: S21, S11, S22 and Rollett K from 0.1 to 10 GHz at every corner
+
+Harmonics, stress and well junctions
+------------------------------------
+
+No harmonic filter or trap is fitted at the output, so the radio's own
+filter must take the harmonics. The stress figures are the largest of Vds,
+Vgd and Vgs of any stacked device, and of the driver, at vps 3.3 V and full
+drive. A deep n-well junction that is forward biased at full drive would
+show as a positive well figure.
+
+.. include:: margins.rst
+
+Layout
+------
+
+pa_stack measures 127 by 256 um. Each stacked device is 240 fingers of 5 um
+in five rows, with source and drain collected as combs at opposite ends of
+the rows.
+
+.. image:: pa_stack_layout.png
+   :alt: pa_stack layout
+
+Production trim
+---------------
+
+The trim sets the power stage's quiescent current to 6 mA on vss_ps. The
+tester runs two searches. The first finds a code with the replica against a
+fixed itrim. The second repeats the search with itrim scaled by the current
+that the first code gave, which cancels every error that scales the
+replica's reading against the stack (the replica's threshold mismatch, the
+itrim mirror, the comparator's offset and the reference device's share of
+vss_ps).
+
+Conditions
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - vdd
+     - 1.8 V
+   * - vps
+     - 3.0 V
+   * - Temperature
+     - 25 C
+   * - RF
+     - None: rf_in terminated in 50 ohm, rf_out into 50 ohm
+   * - en
+     - High
+   * - Trim clock
+     - 1 MHz on clk
+   * - Reset
+     - rst_n low while the supplies ramp, high 1 us after they are up
+   * - load
+     - Low
+   * - Current reading
+     - vss_ps, averaged over 2 us
+
+Tester pins
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Pin
+     - Use
+   * - vdd, vps, vss
+     - Supplies at nominal
+   * - vss_ps
+     - Returned to ground through the current meter
+   * - en
+     - Driven high
+   * - itrim
+     - Current sink, 1.439 mA in the first search
+   * - clk, rst_n, start, load
+     - trim_sar's inputs
+   * - done, err, dac[4:0]
+     - Read after each search
+
+The first itrim is the bottom device's share of 6 mA (20/21, because the
+reference device returns 0.3 mA on vss_ps too) over the replica ratio of 4,
+plus half an LSB: 6 mA x 20/21 / 4 x 1.0075 = 1.439 mA. The itrim pin feeds
+the replica's drain (rep_d) through a long-channel pfet mirror from vdd, so
+rep_d never rises above vdd. While the sink draws 1.39 to 1.46 mA the pin
+sits at 0.59 to 0.64 V. These two ranges come from ngspice reruns of three
+final-test trim decks of the run of .ci/run on a clean clone of commit
+fff5517 (2026-12-22), the tt, ss and ff dies without mismatch, with v(itrim)
+written. The testbench's sink keeps its full current down to 0.2 V at the
+pin. When sense_en falls at done the pin is open, so the sink must tolerate
+an open pin until it is released (0.5 us later in the testbench).
+
+Steps
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Step
+     - Action
+   * - 1
+     - Hold rst_n low, ramp vdd and vps to nominal, assert en. Release rst_n.
+   * - 2
+     - Wait 10 us for the bias to start (the start-up row's limit).
+   * - 3
+     - Sink itrim1 = 1.439 mA. Hold start high for one clock.
+   * - 4
+     - done rises 20 clocks after the edge that sampled start. trim_sar
+       holds sense_en high meanwhile and decides one bit every four clocks,
+       MSB first, keeping a bit while cmp says that the replica is too weak.
+   * - 5
+     - Release itrim within 0.5 us of done. Read done and err, and read the
+       vss_ps current I1 between 3 and 5 us after done.
+   * - 6
+     - Sink itrim2 = itrim1 x 6 mA / I1 and pulse start again.
+   * - 7
+     - After done, release itrim, read done and err, and read the vss_ps
+       current I2 between 3 and 5 us after done.
+   * - 8
+     - Accept the part when both searches raised done, neither raised err,
+       and I2 lies within 6 mA ±3.5% (5.79 to 6.21 mA). Store the code of
+       the second search (dac[4:0]). Reject it otherwise.
+
+err rises when a search ends on code 0 or 31. Such a result is never
+stored, because a missing reference, a stuck comparator or a die outside the
+DAC's span ends there too. A die whose first search raised err is rejected,
+because the second search cannot correct from a rail code. With itrim open,
+a search ends with err high (row trim_open_err).
+
+Mission mode
+~~~~~~~~~~~~
+
+At power-up the host holds rst_n low, which sets the DAC to code 10000, then
+releases it with the trim clock running. It sets code_in to the stored code
+and holds load high for one rising clock edge while start is low. trim_sar
+then drives the code onto dac4 to dac0 and clears done and err. sense_en
+stays low, so the replica and comparator draw no current. Note that start
+takes priority over load, and that every reset returns the DAC to code 10000,
+so the host must load the code again after any reset.
+
+Worked example
+~~~~~~~~~~~~~~
+
+.. include:: trim_example.rst
+
+Behavioural model
+-----------------
+
+The Verilog-A model is memoryless: a smooth AM-AM curve on the
+instantaneous input, and supply currents that follow the input's magnitude.
+It is fitted through its describing function, so that the fundamental of the
+curve driven by a sine (taken with the benches' own DFT) matches the
+transistors' output power, and the cycle mean of its supply currents matches
+their DC currents. It is compiled with OpenVAF (``make model``) into a
+library that ngspice loads. The tables below lists its ports and
+parameters, and the fitted values and stated error of each corner.
+
+.. include:: model_fit.rst
+
+Open rows and planted faults
+----------------------------
+
+.. include:: open_items.rst
