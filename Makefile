@@ -2,7 +2,7 @@
 
 VENV    := .venv
 BIN     := $(VENV)/bin
-VENV_RUN := PATH=$(CURDIR)/$(BIN):$$PATH
+RUN     := PATH=$(CURDIR)/$(BIN):$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/trim_sar_cosim.vvp
 
@@ -25,28 +25,28 @@ $(COSIM): rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 
 # trim and power sweep at typical
 sim: venv rtl extract
-	$(VENV_RUN) signoff sim signoff/glostack.toml trim --corner tt
-	$(VENV_RUN) signoff sim signoff/glostack.toml sweep --corner tt
+	$(RUN) signoff sim signoff/glostack.toml trim --corner tt
+	$(RUN) signoff sim signoff/glostack.toml sweep --corner tt
 
 test: venv
-	$(VENV_RUN) python3 -m pytest -q tests
+	$(RUN) python3 -m pytest -q tests
 
 signoff: venv rtl extract
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(VENV_RUN) signoff run $$config || exit 1; \
+		$(RUN) signoff run $$config || exit 1; \
 	done
 
 check: test signoff
 
 # a trim with itrim left open must end with err high
 trim-open: venv rtl extract
-	$(VENV_RUN) signoff sim signoff/glostack.toml trim_open --corner tt
+	$(RUN) signoff sim signoff/glostack.toml trim_open --corner tt
 
 # each block's shortest benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: venv rtl extract
-	$(VENV_RUN) python3 scripts/record.py doc/crossings.rst "Crossings" \
+	$(RUN) python3 scripts/record.py doc/crossings.rst "Crossings" \
 		"Each block's shortest benches at the crossings of the specification's ranges: slow and cold (ss_cold), fast and hot at low supply (ff_hot_low), and the passives against the transistors (ss_passives_low, ff_passives_high), as defined in crossings/glostack.toml. The trim bench exercises the bias, replica, comparator and controller, sparam the signal path, startup the bias start-up." \
 		-- signoff sim crossings/glostack.toml trim sparam startup --corner $(CROSSINGS) --samples 0 -j 4 --out build/signoff/crossings
 
@@ -67,17 +67,17 @@ extract: layout
 # held current at the final-test code against temperature and each supply, outside CI
 DRIFT_SIM := signoff sim signoff/glostack.toml trim --samples 0 -j 2
 drift: venv rtl extract
-	$(VENV_RUN) python3 scripts/record.py doc/drift.rst "Held-code drift" \
+	$(RUN) python3 scripts/record.py doc/drift.rst "Held-code drift" \
 		"The power-stage current on vss_ps with the code that the same die stored at 25 C and nominal supplies (iq_ps_ma, the figure of the iq_trim row), against temperature at each process with both supplies at nominal, and against vdd and vps alone at typical. iq_test_ma is the current at final test." \
 		-- sh -c "$(DRIFT_SIM) --corner tt,ss_hot,ff_hot --at temp=-40,25,85 --at vdd=1.8 --at vps=3.0 --out build/signoff/drift.temp && $(DRIFT_SIM) --corner tt --at vdd=1.62,1.8,1.98 --out build/signoff/drift.vdd && $(DRIFT_SIM) --corner tt --at vps=2.7,3.0,3.3 --out build/signoff/drift.vps"
 
 # datasheet tables and plots from a whole run's out folder, for example
-# make datasheet RUN=build/signoff/glostack RUN_NAME="the run of .ci/run on a clean clone of commit abc1234, 2026-12-23"
+# make datasheet OUT=build/signoff/glostack RUN_NAME="the run of .ci/run on a clean clone of commit abc1234, 2026-12-23"
 # ABSENT lists benches that the run did not have (model,logic,flow)
 datasheet: venv
-	@test -n "$(RUN)" || { echo "datasheet: give RUN=out folder" >&2; exit 1; }
+	@test -n "$(OUT)" || { echo "datasheet: give OUT=the run's out folder" >&2; exit 1; }
 	@test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME=\"which run\"" >&2; exit 1; }
-	$(VENV_RUN) python3 scripts/datasheet.py "$(RUN)" --run "$(RUN_NAME)" $(if $(ABSENT),--absent $(ABSENT))
+	$(RUN) python3 scripts/datasheet.py "$(OUT)" --run "$(RUN_NAME)" $(if $(ABSENT),--absent $(ABSENT))
 
 clean:
 	rm -rf build
