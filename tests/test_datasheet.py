@@ -147,3 +147,27 @@ def test_missing_out_folder_fails(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "none"), "--run", "test run",
                            "--doc", str(tmp_path)]) == 1
     assert "no such out folder" in capsys.readouterr().err
+
+
+# README results block
+
+def test_readme_block_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# top\n\n{datasheet.README_BEGIN}\nstale table\n{datasheet.README_END}\n\nrest\n")
+    table = [["Gain (dB)", "≥ 15", "20.0", "17.0", "23.3", "25.8", "16.5",
+              "16.5 (ff_hot)", "", "schematic", "met"],
+             ["Psat (dBm)", "≥ 13", "15.5", "11.9", "13.8", "18.1", "16.1",
+              "11.9 (ss_hot)", "", "schematic", "missed: three attempts"]]
+    text = datasheet.write_readme(readme, "run A", table)
+    assert "stale table" not in text
+    assert text.startswith("# top\n") and text.endswith("\nrest\n")
+    assert "| Gain (dB) | ≥ 15 | 20.0 | 17.0 | 23.3 | 25.8 | 16.5 | 16.5 (ff_hot) | schematic | met |" in text
+    assert "| 11.9 (ss_hot) | schematic | missed |" in text
+    assert "run A" in text
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# top\n{datasheet.README_END}\n{datasheet.README_BEGIN}\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write_readme(readme, "run A", [])
