@@ -6,7 +6,7 @@ RUN     := PATH=$(CURDIR)/$(BIN):$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/trim_sar_cosim.vvp
 
-.PHONY: all venv rtl sim check test signoff trim-open crossings drift layout layout-png extract clean
+.PHONY: all venv rtl sim check test signoff trim-open logic flow crossings drift layout layout-png extract clean
 
 all: rtl
 
@@ -42,6 +42,14 @@ check: test signoff
 # a trim with itrim left open must end with err high
 trim-open: venv rtl extract
 	$(RUN) signoff sim signoff/glostack.toml trim_open --corner tt
+
+# trim controller: self-checking testbench and reset test in Icarus
+logic: venv
+	$(RUN) signoff sim signoff/glostack.toml logic --out build/signoff/logic
+
+# trim controller through the stock OpenROAD flow, slow and fast corners
+flow: venv
+	$(RUN) signoff sim signoff/glostack.toml flow --out build/signoff/flow
 
 # each block's shortest benches once at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_passives_low,ff_passives_high

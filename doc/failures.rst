@@ -264,6 +264,19 @@ Psat and PAE at ss_hot (*open*)
    of in their feeds. The rows psat, function and pae_sat stay in
    ``signoff/pending`` with these figures.
 
+Trim controller
+---------------
+
+A start held high restarted the search
+   trim_sar began a search at every clock edge where it was idle and start
+   was high, so a tester that left start high saw done rise and fall again
+   every 21 clocks (four searches in 80 clocks in the logic bench's held-start
+   case). The controller now acts on the rising edge of start through one
+   more flop. The first trial code still goes out on the edge that samples
+   start, and the trim at typical found the same code (15) and current
+   (6.014 mA) before and after the change
+   (``signoff sim signoff/glostack.toml trim --corner tt --samples 0``).
+
 Crossings
 ---------
 

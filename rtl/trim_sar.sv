@@ -1,9 +1,9 @@
-// Successive-approximation trim of the power stage's quiescent current.
-// A start pulse runs a binary search on the 5-bit DAC code, MSB first, one
-// bit every four clocks, while sense_en powers the replica and comparator.
-// The comparator says whether the replica is still too weak (cmp high), in
-// which case the trial bit is kept. A search that ends on code 0 or 31 has
-// hit a rail and raises err, because a missing reference or a stuck
+// This controller trims the power stage's quiescent current by successive
+// approximation. A rising edge on start runs a binary search on the 5-bit DAC
+// code, MSB first, one bit every four clocks, while sense_en powers the
+// replica and comparator, and the trial bit is kept when the comparator says
+// the replica is still too weak (cmp high). A search that ends on code 0 or
+// 31 has hit a rail and raises err, because a missing reference or a stuck
 // comparator ends there too. load writes code_in to the DAC when idle.
 
 `timescale 1ns / 1ps
@@ -35,6 +35,21 @@ module trim_sar (
             cmp_sync <= cmp_meta;
         end
     end
+
+    // start edge
+    // A start held high must not restart the search each time it ends, so
+    // the controller acts on the rising edge. start is sampled without a
+    // synchroniser to keep the tester's timing of the first trial code.
+    logic start_seen, start_rise;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            start_seen <= 1'b0;
+        else
+            start_seen <= start;
+    end
+
+    assign start_rise = start && !start_seen;
 
     // search state
     logic       busy;
@@ -70,7 +85,7 @@ module trim_sar (
                     trial <= trial >> 1;
                 end
             end
-        end else if (start) begin
+        end else if (start_rise) begin
             dac      <= MID_CODE;
             trial    <= MID_CODE;
             phase    <= 2'd0;

@@ -63,8 +63,8 @@ recorded attempts (doc/failures.rst): the p-well junctions of the deep n-wells
 across devices 2 to 4 and the damping they force cost about 2 dB at ss_hot.
 Trim settling misses in one sample each at ss_cold and ff_cold, where a trial
 code sat within the comparator's resolution of its threshold and cmp was still
-moving at 1.5 us. The model, the controller's own benches and its flow are not
-built yet. `signoff/pending` lists every open row and part with its figure or
+moving at 1.5 us. The model is not built yet. The controller's own benches and
+its flow were added after that run (see Trim controller). `signoff/pending` lists every open row and part with its figure or
 reason, and CI prints it.
 
 The planted faults are caught: gate 3's capacitor drawn at gate 4's size fails
@@ -79,6 +79,8 @@ the least K below 1.
     make layout   # draw pa_stack into build/layout/pa_stack.gds (make layout-png redraws its picture)
     make extract  # extract it and merge its fingers for the whole amplifier's benches
     make crossings  # shortest benches at the crossings of the ranges, into doc/crossings.rst
+    make logic    # trim_sar's self-checking testbench and reset test in Icarus
+    make flow     # trim_sar through the stock OpenROAD flow, with slack at the slow and fast corners
 
 On a fresh machine both commands set up a virtual environment in the clone
 (`.venv`, with numpy, scipy, pytest and matplotlib from PyPI) and build the
@@ -139,6 +141,61 @@ error that scales the replica's reading against the stack: the replica's
 threshold mismatch, the itrim mirror, the comparator's offset and the
 reference device's share of vss_ps. In mission mode the host writes the code
 back through load.
+
+## Trim controller
+
+trim_sar (rtl/trim_sar.sv) starts a search on the rising edge of start, so a
+start held high runs one search and done then stays high until start rises
+again. A load while a search runs is ignored and the search ends with its own
+code, so the host loads after done. rst_n low returns dac to 10000 and clears
+sense_en, done and err at once, without a clock.
+
+tb/trim_sar_tb.sv runs the controller in Icarus against a behavioural loop. The
+replica current rises with the code (4 uA plus 0.5 uA a code, slightly bowed),
+and cmp follows each code change 1.37 us later, high while the replica is
+below itrim. Every case is checked for the code, err, sense_en during the
+search, done exactly 20 clocks after the start edge, and no unknown output.
+
+| Case | Expected |
+|---|---|
+| itrim between codes N and N+1, for N from 0 to 31 | code N, err on 0 and 31 |
+| itrim below code 0, comparator stuck low, itrim open (cmp stays low) | code 0, err |
+| comparator stuck high | code 31, err |
+| load while idle | dac takes code_in, done and err low |
+| load pulse during a search | ignored, the search ends on its own code |
+| rst_n low mid-search | reset values at once, then a full search after the next start |
+| start held high for 80 clocks | one search, done stays high |
+| start rising during a search | ignored, done stays high after the search |
+| cmp chattering within 0.15 uA of itrim, which lies on code N's current, fixed seed (33 searches) | code N or N-1, never unknown, both seen |
+
+tb/trim_sar_reset_tb.sv starts with every input unknown, asserts rst_n with
+the clock unknown and then running under unknown and random inputs, releases
+it with defined inputs, and runs a search and a load. It counts every unknown
+output sample. benches/logic.py compiles and runs both (`make logic`) and
+prints failures and unknown_outputs, which were 0 and 0 in
+`signoff sim signoff/glostack.toml logic` on this commit.
+
+benches/flow.py runs the stock OpenROAD flow from `$FLOW_HOME` on trim_sar for
+sky130hd (flow/config.mk and flow/constraint.sdc), with its work folder under
+the bench's run folder. The flow repairs at two Liberty corners, slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V, the nearest fast view to
+1.98 V), with a 5% derate (early 0.95, late 1.05) in the SDC and 0.2 ns of
+hold margin. The SDC constrains the clock at 500 ns, half the tester's 1 us,
+which leaves margin for the tester's duty cycle and edge placement. KLayout's
+DRC runs from a copy of the kit's deck set to one thread, and the stock deck
+checks only the back-end layers. violations adds the detailed router's DRC,
+KLayout's DRC markers and the nets that fail the antenna check. Slack is
+OpenSTA's worst setup, hold, recovery or removal slack on the final database
+and its extracted parasitics, with one corner's Liberty loaded at a time.
+
+| Figure (`signoff sim signoff/glostack.toml flow`, this commit) | Limit | Value |
+|---|---|---|
+| violations | 0 | 0 |
+| slack_slow_ns | at least 0 | 0.897 |
+| slack_fast_ns | at least 0 | 0.212 |
+
+Both slacks are hold or removal slacks. Setup slack is about 397 ns. The whole
+flow bench took 1 min 17 s with two threads.
 
 ## Layout
 
@@ -230,6 +287,7 @@ cycles at ss to follow a 1 dB step; overdrive runs 240.
 
 ## Tools and packages
 
-signoff, ngspice 45, Icarus Verilog 13 and the SKY130 kit under
+signoff, ngspice 45, Icarus Verilog 13, OpenROAD-flow-scripts under
+`$FLOW_HOME` (with its Yosys, OpenROAD and KLayout) and the SKY130 kit under
 `$PDK_ROOT` are used as installed on the machine. numpy, scipy, pytest and
 matplotlib come from PyPI, as the specification names them.
