@@ -320,7 +320,7 @@ It is fitted through its describing function, so that the fundamental of the
 curve driven by a sine (taken with the benches' own DFT) matches the
 transistors' output power, and the cycle mean of its supply currents matches
 their DC currents. It is compiled with OpenVAF (``make model``) into a
-library that ngspice loads. The tables below lists its ports and
+library that ngspice loads. The tables below list its ports and
 parameters, and the fitted values and stated error of each corner.
 
 .. include:: model_fit.rst

@@ -143,13 +143,13 @@ At final test both supplies are at nominal and the part is at 25 C. The
 tester asserts en, waits 10 us for the bias to start (the start-up row's
 limit), and runs two searches with no RF input:
 
-1. It sinks itrim = 6 mA x 20/21 / 4 plus half an LSB (1.45 mA) and pulses
+1. It sinks itrim = 6 mA x 20/21 / 4 plus half an LSB (1.439 mA) and pulses
    start. After done it releases itrim and reads the vss_ps current I1.
 2. It sinks itrim x 6 mA / I1, pulses start again, and reads I2 after done.
 
 trim_sar tries each bit from the MSB down, four clocks of the 1 MHz trim clock
 per bit, and keeps a bit while the comparator reports the replica too weak. It
-raises done after 21 clocks, and err when a search ends on code 0 or 31. The
+raises done 20 clocks after the edge that sampled start, and err when a search ends on code 0 or 31. The
 tester stores the second code only when both searches raised done and neither
 raised err, and I2 lies within 6 mA ±3.5%. The second search cancels every
 error that scales the replica's reading against the stack: the replica's
