@@ -5,8 +5,9 @@ BIN     := $(VENV)/bin
 RUN     := PATH=$(CURDIR)/$(BIN):$$PATH
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM   := build/trim_sar_cosim.vvp
+MODEL   := build/model/glostack_pa.osdi
 
-.PHONY: all venv rtl sim check test signoff trim-open crossings drift layout layout-png extract clean
+.PHONY: all venv rtl model sim check test signoff trim-open crossings drift layout layout-png extract model-sweep clean
 
 all: rtl
 
@@ -23,15 +24,21 @@ $(COSIM): rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
+model: $(MODEL)
+
+$(MODEL): model/glostack_pa.va
+	mkdir -p build/model
+	openvaf -o $@ model/glostack_pa.va
+
 # trim and power sweep at typical
-sim: venv rtl extract
+sim: venv rtl model extract
 	$(RUN) signoff sim signoff/glostack.toml trim --corner tt
 	$(RUN) signoff sim signoff/glostack.toml sweep --corner tt
 
 test: venv
 	$(RUN) python3 -m pytest -q tests
 
-signoff: venv rtl extract
+signoff: venv rtl model extract
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(RUN) signoff run $$config || exit 1; \
@@ -70,6 +77,12 @@ drift: venv rtl extract
 	$(RUN) python3 scripts/record.py doc/drift.rst "Held-code drift" \
 		"The power-stage current on vss_ps with the code that the same die stored at 25 C and nominal supplies (iq_ps_ma, the figure of the iq_trim row), against temperature at each process with both supplies at nominal, and against vdd and vps alone at typical. iq_test_ma is the current at final test." \
 		-- sh -c "$(DRIFT_SIM) --corner tt,ss_hot,ff_hot --at temp=-40,25,85 --at vdd=1.8 --at vps=3.0 --out build/signoff/drift.temp && $(DRIFT_SIM) --corner tt --at vdd=1.62,1.8,1.98 --out build/signoff/drift.vdd && $(DRIFT_SIM) --corner tt --at vps=2.7,3.0,3.3 --out build/signoff/drift.vps"
+
+# fine sweep of the fitted model at every corner, into doc/model_sweep.*, outside CI
+MODEL_RUN := signoff sim signoff/glostack.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 2 --out build/signoff/model
+model-sweep: venv rtl model extract
+	$(RUN) $(MODEL_RUN)
+	$(RUN) python3 scripts/model_sweep.py build/signoff/model "$(MODEL_RUN)"
 
 clean:
 	rm -rf build

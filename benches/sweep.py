@@ -8,31 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from glostack import bench, deck, drive, rf, trim  # noqa: E402
 
-LEVELS_DBM = [-20, -15, -10] + list(range(-8, 6))
-# A level is 56 cycles: at ss the gate networks need about 40 to follow a 1 dB step,
-# then two windows of 6 cycles must agree.
-CYCLES = 56
-WINDOW = 6
+LEVELS_DBM = drive.SWEEP_LEVELS_DBM
 
 
 def body(conditions):
     final = trim.final_test_code(conditions)
-    plot, log = drive.run(conditions, final.code, LEVELS_DBM, CYCLES, "sweep")
+    plot, log = drive.run(conditions, final.code, LEVELS_DBM, drive.SWEEP_CYCLES, "sweep")
     bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the sweep deck")
-
-    readings = []
-    for k, level in enumerate(LEVELS_DBM):
-        last = (k + 1) * CYCLES
-        first = drive.window(plot, conditions, last - 2 * WINDOW, WINDOW)
-        second = drive.window(plot, conditions, last - WINDOW, WINDOW)
-        moved = drive.settled(first, second)
-        if moved:
-            raise rf.MeasureError(f"not settled at {level} dBm: {moved}")
-        readings.append(second)
+    readings = drive.read_levels(plot, conditions, LEVELS_DBM)
 
     # harmonics over the last settled window at full drive
-    full = len(LEVELS_DBM) * CYCLES - WINDOW
-    h2_dbc, h3_dbc = drive.harmonics(plot, full, WINDOW)
+    full = len(LEVELS_DBM) * drive.SWEEP_CYCLES - drive.SWEEP_WINDOW
+    h2_dbc, h3_dbc = drive.harmonics(plot, full, drive.SWEEP_WINDOW)
 
     p_out_dbm = [float(rf.dbm(w.p_out)) for w in readings]
     gain_ss, op1db = rf.compression(LEVELS_DBM, p_out_dbm)

@@ -86,7 +86,8 @@ Severity is *serious* where the case breaks a binding row or the trim, and
        mean of 2/pi of its peak.
      - Fit through the describing function with the bench's own DFT, supply
        currents on their cycle mean.
-     - Pending: the model and its bench.
+     - ``model`` bench at every corner: row model_op1db; fit tests in
+       ``tests/test_model.py``.
    * - 8
      - minor
      - About 125 trims, and an extracted core stepped at the carrier period

@@ -274,3 +274,22 @@ Gain short at the fast, hot, low-supply crossing (*open*)
    Every other figure of the trim, sparam and startup benches
    held at the four crossings. The case stays listed in ``signoff/pending``
    until the driver's bias or the g1 divider is mended for it.
+
+Model
+-----
+
+Fitted gain 6.7 dB below the transistors' at tt
+   The power sweep starts at -20 dBm, where the stage already expands, so a
+   free fit can trade gain at zero input for more expansion. With an onset of
+   x^2/(x^2 + v^2) the fit put gain_db at 13.7 dB and the expansion at its
+   12 dB bound, while its output power still met the transistors' within
+   0.02 dB rms (model bench at tt). The onset is now x^4/(x^4 + v^4), and its
+   midpoint is held at or above 1.5 times the lowest level's input peak, which
+   gives 20.4 dB at tt. doc/model.rst explains the choice.
+
+Stage current with no drive near zero
+   Fitted on the sweep alone, iq_vps came out at 0 to 2.2 mA against the
+   6 mA trim, because the current has already risen to 9 mA at -20 dBm and
+   flattens in saturation. Both rails' currents with no drive are now read at
+   the transient's operating point, and only the rise is fitted, with y^2 and
+   y^4 terms of either sign for the flat top.

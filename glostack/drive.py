@@ -10,6 +10,13 @@ from . import deck, raw, rf
 PERIOD = 1.0 / deck.FREQ
 STEPS_PER_CYCLE = 64
 
+# power sweep levels, available from the 50 ohm source
+SWEEP_LEVELS_DBM = [-20, -15, -10] + list(range(-8, 6))
+# A level is 56 cycles: at ss the gate networks need about 40 to follow a 1 dB step,
+# then two windows of 6 cycles must agree.
+SWEEP_CYCLES = 56
+SWEEP_WINDOW = 6
+
 # a window is settled when the next one repeats it this closely
 SETTLED_POUT_DB = 0.05
 SETTLED_PDC_SHARE = 0.01
@@ -88,24 +95,30 @@ class Window:
     p_in: float
     p_dc: float
     gates: tuple
+    i_vdd: float
+    i_vps: float
 
     @property
     def pae(self):
         return rf.pae(self.p_out, self.p_in, self.p_dc)
 
 
-def window(plot, conditions, first_cycle, cycles):
-    """Powers and mean gate voltages over whole cycles from first_cycle."""
+def window(plot, conditions, first_cycle, cycles, gates=STACK_GATES):
+    """Powers, rail currents and mean gate voltages over whole cycles from first_cycle.
+
+    i_vdd and i_vps are the mean currents drawn from each rail.
+    """
     t, t0, t1, _ = _span(plot, first_cycle, cycles)
     v_in = plot["v(rf_in)"]
     i_in = (plot["v(rf_src)"] - v_in) / deck.R_SOURCE
-    p_dc = -(conditions.vdd * rf.mean(t, plot["i(vvdd)"], t0, t1)
-             + conditions.vps * rf.mean(t, plot["i(vvps)"], t0, t1))
-    gates = tuple(rf.mean(t, plot[f"v({g})"], t0, t1) for g in STACK_GATES)
+    i_vdd = -rf.mean(t, plot["i(vvdd)"], t0, t1)
+    i_vps = -rf.mean(t, plot["i(vvps)"], t0, t1)
     return Window(p_out=rf.power_in_load(t, plot["v(rf_out)"], deck.R_LOAD,
                                          deck.FREQ, t0, cycles),
                   p_in=rf.power_into(t, v_in, i_in, deck.FREQ, t0, cycles),
-                  p_dc=p_dc, gates=gates)
+                  p_dc=conditions.vdd * i_vdd + conditions.vps * i_vps,
+                  gates=tuple(rf.mean(t, plot[f"v({g})"], t0, t1) for g in gates),
+                  i_vdd=i_vdd, i_vps=i_vps)
 
 
 def settled(first, second):
@@ -116,10 +129,30 @@ def settled(first, second):
     d_pdc = abs(second.p_dc / first.p_dc - 1)
     if d_pdc > SETTLED_PDC_SHARE:
         return f"DC power moved {100 * d_pdc:.2f}%"
-    d_gate = max(abs(a - b) for a, b in zip(first.gates, second.gates))
+    d_gate = max((abs(a - b) for a, b in zip(first.gates, second.gates)), default=0.0)
     if d_gate > SETTLED_GATE_V:
         return f"a mean gate voltage moved {1e3 * d_gate:.1f} mV"
     return None
+
+
+def read_levels(plot, conditions, levels_dbm, cycles_per_level=SWEEP_CYCLES,
+                window_cycles=SWEEP_WINDOW, gates=STACK_GATES):
+    """The last window of each level, once it repeats the window before it."""
+    readings = []
+    for k, level in enumerate(levels_dbm):
+        last = (k + 1) * cycles_per_level
+        first = window(plot, conditions, last - 2 * window_cycles, window_cycles, gates)
+        second = window(plot, conditions, last - window_cycles, window_cycles, gates)
+        moved = settled(first, second)
+        if moved:
+            raise rf.MeasureError(f"not settled at {level:g} dBm: {moved}")
+        readings.append(second)
+    return readings
+
+
+def quiescent(plot):
+    """Currents drawn from vdd and vps at the transient's first point, its operating point."""
+    return -float(plot["i(vvdd)"][0]), -float(plot["i(vvps)"][0])
 
 
 def _span(plot, first_cycle, cycles):
