@@ -6,8 +6,6 @@ through it: headroom, range, stability and start-up at the worst corner, the
 trim's sequences, and the CPU time of the longest run. A second reading of the
 plan and the specification added cases R1 to R3. Each row gives the failing
 case, its severity, what was changed, and the test or run that covers it now.
-"Pending" names the part that will bring the cover, and that part stands in
-``signoff/pending`` until it lands.
 
 Severity is *serious* where the case breaks a binding row or the trim, and
 *minor* where it costs margin or time.
@@ -59,8 +57,9 @@ Severity is *serious* where the case breaks a binding row or the trim, and
        stored only when done is high, err low and the vss_ps current inside
        the window.
      - Row trim_open_err (``make trim-open``: itrim open ends with err
-       high); rows trim_rail and trim_rail_corner. The logic bench with a
-       stuck comparator and a reset mid-trim is pending.
+       high); rows trim_rail and trim_rail_corner; ``logic`` bench (row
+       logic_bench) with stuck comparators, a missing reference and a reset
+       mid-search.
    * - 5
      - serious
      - Nothing limited the swing at g1. At full drive and vdd 1.98 V, Vgd of
