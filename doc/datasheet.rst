@@ -325,6 +325,16 @@ parameters, and the fitted values and stated error of each corner.
 
 .. include:: model_fit.rst
 
+The sweeps too long for CI use the model. With each corner's fitted
+parameters it is swept from -25 to +8 dBm of available power in 0.25 dB
+steps (``make model-sweep``). The page Model power sweep gives the run, the
+fitted values and every step, and the curves are below. Its OP1dB takes the
+gain reference below the expansion, near -25 dBm, so it reads 0.3 to 0.5 dB
+above the figure on the sweep's own levels.
+
+.. image:: model_sweep.png
+   :alt: Pout, gain and PAE of the fitted model at every corner, 0.25 dB steps
+
 Open rows and planted faults
 ----------------------------
 
