@@ -273,11 +273,13 @@ def deck_text(conditions, params, levels_dbm, cycles_per_level, name):
     ])
 
 
-def simulate(conditions, params, levels_dbm, cycles_per_level, name="model"):
-    """Run the compiled model over stepped levels; returns the transient plot."""
+def require_compiled():
     if not OSDI.is_file():
         raise deck.SimError(f"{OSDI} is missing: run make model")
-    if OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise deck.SimError(f"{OSDI} is older than {SOURCE.name}: run make model")
+
+
+def simulate(conditions, params, levels_dbm, cycles_per_level, name="model"):
+    """Run the compiled model over stepped levels; returns the transient plot."""
+    require_compiled()
     deck.run(conditions, name, deck_text(conditions, params, levels_dbm, cycles_per_level, name))
     return raw.read_plot(conditions.folder / f"{name}.raw", "transient")
