@@ -329,6 +329,10 @@ def netlist_mark(row, values, config, report):
     """schematic, extracted or model, as the run simulated the row's figure."""
     if row.bench == "model":
         return "model"
+    if row.bench == "logic":
+        return "RTL in Icarus"
+    if row.bench == "flow":
+        return "trim_sar as routed by the flow"
     kinds = sorted({v.netlist for v in values})
     if len(kinds) != 1:
         raise DatasheetError(f"row {row.name}: netlists {kinds} within one row")
