@@ -66,7 +66,7 @@ own fix.
        100 MHz; a zero, where one is needed, goes on the OTA's output.
      - ±0.5% over vps 2.7 to 3.3 V at a fixed vdd
 
-The plan was reviewed before it was built; doc/design_review.rst lists the
+The plan was reviewed before it was built; the Design review lists the
 findings (B1 to B10) and this page carries their fixes.
 
 The loop holds the reference device at the bottom device's own drain
@@ -168,7 +168,7 @@ What shows it
 - sweep at ss_hot: Psat and the mean vb_ps at full drive.
 - ``make drift``: the held current at one code against temperature (-40, 25,
   85 C) at tt, ss and ff, against vdd and against vps, recorded in
-  doc/drift.rst.
+  the Held-code drift record.
 
 As built
 --------

@@ -185,7 +185,7 @@ layout. Cases 10 to 21 came out of that reading.
        temperature, a cascoded DAC, and a reference device held at the
        bottom device's own drain voltage by a loop.
      - Row iq_trim on the held code at every corner with 20 samples;
-       ``make drift`` shows each share apart (doc/drift.rst).
+       ``make drift`` shows each share apart (Held-code drift record).
    * - 11
      - serious
      - The first drift budget (±2% temperature, ±1% vdd, ±1.5% vps, sigma
@@ -252,7 +252,7 @@ layout. Cases 10 to 21 came out of that reading.
      - match_out is a high-pass section, so at tt and full drive H2 is
        -12 dBc and H3 -18 dBc.
      - The sweep prints h2_dbc and h3_dbc; the output section is traded
-       against Psat (see doc/failures.rst).
+       against Psat (see Design failures).
      - ``sweep`` figures, recorded in the README.
    * - 19
      - minor
@@ -277,7 +277,7 @@ layout. Cases 10 to 21 came out of that reading.
 Bias and trim plan review
 -------------------------
 
-The plan for the second bias generator (doc/bias_plan.rst) was worked
+The plan for the second bias generator (Bias and trim plan) was worked
 through before it was built, from the specification and that page alone,
 with small decks on the kit for the device figures. The plan carries the
 fixes.
@@ -345,7 +345,7 @@ fixes.
        moderate inversion (gm/Id 14 to 20 /V, Vgs 0.63 to 0.78 V).
      - Figures corrected; the OTA's output range and the mismatch arithmetic
        use them.
-     - doc/bias_plan.rst.
+     - Bias and trim plan.
    * - B8
      - minor
      - A capacitor on the reference drain would bring its pole from above

@@ -308,7 +308,7 @@ Fitted gain 6.7 dB below the transistors' at tt
    12 dB bound, while its output power still met the transistors' within
    0.02 dB rms (model bench at tt). The onset is now x^4/(x^4 + v^4), and its
    midpoint is held at or above 1.5 times the lowest level's input peak, which
-   gives 20.4 dB at tt. doc/model.rst explains the choice.
+   gives 20.4 dB at tt. The Behavioural model page explains the choice.
 
 Stage current with no drive near zero
    Fitted on the sweep alone, iq_vps came out at 0 to 2.2 mA against the
