@@ -23,7 +23,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from glostack import raw, rf, trim  # noqa: E402
+from glostack import bench, raw, rf, trim  # noqa: E402
 from glostack.worst import pick_worst  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -175,39 +175,12 @@ def read_values(path):
     return values
 
 
-FIGURE_LINE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
-
-
 def read_log(path):
     """A bench's command.log as ({name: value}, [comment lines])."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as exc:
-        raise DatasheetError(f"{path}: cannot read ({exc.strerror})") from None
-    figures, comments = {}, []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        if line.startswith("#"):
-            comments.append(line[1:].strip())
-            continue
-        match = FIGURE_LINE.fullmatch(line.strip())
-        if not match:
-            raise DatasheetError(f"{path}:{number}: unparsed line '{line.strip()}'")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise DatasheetError(
-                f"{path}:{number}: {match[1]} has no number ('{match[2]}')") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: {match[1]} is {match[2]}")
-        if match[1] in figures:
-            raise DatasheetError(f"{path}:{number}: {match[1]} printed twice")
-        figures[match[1]] = value
-    if not figures:
-        raise DatasheetError(f"{path}: no figures")
-    return figures, comments
+        return bench.read_log(path)
+    except bench.LogError as exc:
+        raise DatasheetError(str(exc)) from None
 
 
 # Stretch rows gate nothing, so the report prints them among the notes.

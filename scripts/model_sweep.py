@@ -8,7 +8,6 @@ line that made it, which the generated files name.
 
 import csv
 import datetime
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,7 +21,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from glostack import deck, drive, model, rf  # noqa: E402
+from glostack import bench, deck, drive, model, rf  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LEVELS_DBM = list(np.round(np.arange(-25.0, 8.0 + 1e-9, 0.25), 2))
@@ -42,20 +41,6 @@ BENCH_FIGURES = ("op1db_dbm", "model_op1db_dbm", "op1db_error_db", "psat_error_d
 def fail(reason):
     print(f"model_sweep: {reason}", file=sys.stderr)
     sys.exit(1)
-
-
-def read_figures(path):
-    """name = value lines of a command bench's log."""
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        fail(f"{path}: {exc.strerror}")
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+|nan|inf)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def commit():
@@ -87,7 +72,10 @@ def main(argv):
 
     fitted, rows, fine = {}, {}, {}
     for corner in CORNERS:
-        figures = read_figures(run / "spec" / "model" / corner / "command.log")
+        try:
+            figures = bench.read_log(run / "spec" / "model" / corner / "command.log")[0]
+        except bench.LogError as exc:
+            fail(str(exc))
         missing = [name for name in BENCH_FIGURES + ("vdd_v", "vps_v") if name not in figures]
         if missing:
             fail(f"{corner}: the model bench printed no {', '.join(missing)}")
