@@ -32,9 +32,9 @@ DRIVER_NODES = ("xdut.gd", "xdut.dd", "vss")
 # well junctions as (anode, cathode): p-well to deep n-well of devices 2 to 4 and
 # of the ladder diodes, then each deep n-well to the substrate
 WELL_JUNCTIONS = (
-    ("xdut.s2", "xdut.s3"), ("xdut.s3", "xdut.s4"), ("xdut.s4", "xdut.d4"),
+    ("xdut.s2", "xdut.w2"), ("xdut.s3", "xdut.w3"), ("xdut.s4", "xdut.w4"),
     ("xdut.a1", "xdut.g2"), ("xdut.a2", "xdut.g3"), ("xdut.a3", "xdut.g4"),
-    ("vss_ps", "xdut.s3"), ("vss_ps", "xdut.s4"), ("vss_ps", "xdut.d4"),
+    ("vss_ps", "xdut.w2"), ("vss_ps", "xdut.w3"), ("vss_ps", "xdut.w4"),
     ("vss_ps", "xdut.g2"), ("vss_ps", "xdut.g3"), ("vss_ps", "xdut.g4"),
 )
 

@@ -1,6 +1,6 @@
 * pa_stack: four-stack power stage
 
-.subckt pa_stack g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 vps vss vss_ps
+.subckt pa_stack g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 w2 w3 w4 vps vss vss_ps
 
 * stacked devices
 * The kit's nfet_01v8 drops mult= from its current (its M line has no m), so the width
@@ -10,6 +10,14 @@ XM1 s2 g1i vss_ps vss_ps sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 m=120 mult=120
 XM2 s3 g2 s2 s2 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 m=120 mult=120 ad=1.4 as=2.9 pd=10.56 ps=21.16
 XM3 s4 g3 s3 s3 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 m=120 mult=120 ad=1.4 as=2.9 pd=10.56 ps=21.16
 XM4 d4 g4 s4 s4 sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 m=120 mult=120 ad=1.4 as=2.9 pd=10.56 ps=21.16
+
+* deep n-well feeds
+* Each deep n-well of devices 2 to 4 (w2 to w4) sits at its own drain's DC through about
+* 11 kohm, far above the 110 ohm of its junctions at 2.4 GHz, so at RF the p-well and
+* substrate junctions sit in series instead of across Vds.
+XRW2 w2 s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=10
+XRW3 w3 s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=10
+XRW4 w4 d4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=10
 
 * bottom gate
 * About 180 ohm, the same resistor as the replica gate. It must stay low because the

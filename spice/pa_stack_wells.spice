@@ -1,6 +1,6 @@
 * pa_stack_wells: well junctions of the power stage's deep n-wells
 
-.subckt pa_stack_wells s2 s3 s4 d4 a1 a2 a3 g2 g3 g4 vss_ps
+.subckt pa_stack_wells s2 s3 s4 w2 w3 w4 a1 a2 a3 g2 g3 g4 vss_ps
 
 * Magic extracts these junctions only as linear capacitors of 0.12 fF/um^2 (p-well
 * to deep n-well, and deep n-well to substrate), so the diodes here carry what the
@@ -23,16 +23,16 @@
 * Simulated on the schematic alone (--schematic), these junctions read low.
 
 * device 2
-xpw2 s2 s3 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
-xdn2 vss_ps s3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
+xpw2 s2 w2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
+xdn2 vss_ps w2 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
 
 * device 3
-xpw3 s3 s4 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
-xdn3 vss_ps s4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
+xpw3 s3 w3 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
+xdn3 vss_ps w3 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
 
 * device 4
-xpw4 s4 d4 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
-xdn4 vss_ps d4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
+xpw4 s4 w4 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
+xdn4 vss_ps w4 sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=140
 
 * ladder diodes
 xpwd2 a1 g2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=105
