@@ -137,9 +137,28 @@ def no_trim_pins():
     return "* itrim open in mission mode\nritrim itrim 0 1g\nccmp cmp 0 5f"
 
 
-def build(conditions, title, body, control,
-          top=f".include {ROOT / 'spice' / 'glostack.spice'}\nxdut {PINS} glostack"):
+# 0 V ammeter between the stack's drain and match_out, added by the bench. Its DC is
+# the four stacked devices' own current, and with v(xdut.d4) it gives the power into
+# the output network.
+DRAIN_PROBE = "v.xdut.vd4probe"
+
+
+def probed_top(path=ROOT / "spice" / "glostack.spice"):
+    """The top level with the drain probe in front of match_out, and its instance."""
+    text = path.read_text()
+    text = re.sub(r"(?m)^\.include\s+(\S+)",
+                  lambda m: f".include {path.parent / m.group(1)}", text)
+    text, count = re.subn(r"(?m)^(xout\s+)d4(\s)", r"\1d4_probe\2", text)
+    if count != 1:
+        raise SimError(f"{path}: expected one match_out instance on d4, found {count}")
+    text, count = re.subn(r"(?m)^(xout\s.*)$", r"\1\nvd4probe d4 d4_probe 0", text)
+    return f"{text}\nxdut {PINS} glostack"
+
+
+def build(conditions, title, body, control, top=None):
     """Text of a deck: models and cells, the top level, the bench, its control."""
+    if top is None:
+        top = probed_top()
     return "\n".join([
         f"* {title}",
         conditions.header_text(),
