@@ -19,6 +19,7 @@ RS1_W, RS1_L, RS1_COUNT = 5.73, 0.51, 10
 RG_W, RG_L = 5.73, 0.51
 RG2_COUNT, RG3_COUNT, RG4_COUNT = 4, 2, 2
 LADDER_W, LADDER_L = 2.85, 1.8
+RW_W, RW_L = 0.35, 10.0
 CVB_SIDE = 100.0
 C2_SIDE = 44.57
 C3_SIDE = 24.34
@@ -50,6 +51,9 @@ DNW_GAP = 7.0
 D4_STRAP_W = 10.0
 MIM_GAP = 2.0
 LADDER_X_GAP = 11.0
+# well feed resistors sit right of the guard ring, their well end above the gate feed
+RW_X_OFFSET = 3.0
+RW_TOP_OVER = 1.13
 
 # Rows stay short enough that every finger lies within 15 um of the end taps (latch-up).
 FINGER_W = STACK_W / STACK_NF
@@ -238,12 +242,11 @@ def stack_block(x0, y0, deep_well):
     outline = (ptap_inner[0] - 0.5, ptap_inner[1] - 0.5, ptap_inner[2] + 0.5, ptap_inner[3] + 0.5)
     well = None
     if deep_well:
-        # deep n-well ring, on the drain above
         ox1, oy1, ox2, oy2 = outline
         mx = my = WELL_EDGES
-        well = tap_ring(pen, ox1 - mx[1], oy1 - my[1], ox2 + mx[1], oy2 + my[1], 0.5, "nsdm", metal_sides=("top",))
-        _, b, _, d = well["top"]
-        pen.cuts("via1", 0.15, 0.17, ptap_inner[0] - 0.4, b + 0.1, ptap_inner[2] + 0.4, d - 0.1)
+        # deep n-well ring, its own net: it reaches its drain only through the feed resistor
+        well = tap_ring(pen, ox1 - mx[1], oy1 - my[1], ox2 + mx[1], oy2 + my[1], 0.5, "nsdm",
+                        metal_sides=("top", "right"))
         pen.box("nwell", ox1 - mx[3], oy1 - my[3], ox2 + mx[3], oy1 - my[0])
         pen.box("nwell", ox1 - mx[3], oy2 + my[0], ox2 + mx[3], oy2 + my[3])
         pen.box("nwell", ox1 - mx[3], oy1 - my[3], ox1 - mx[0], oy2 + my[3])
@@ -263,6 +266,7 @@ def stack_block(x0, y0, deep_well):
         "left_spine": moved((spine_x[0], spine_low, spine_x[1], spine_high)),
         "right_spine": moved((width - spine_x[1], spine_low, width - spine_x[0], spine_high)),
         "dnwell": moved(deep) if deep_well else None,
+        "ring_right": moved(well["right"]) if deep_well else None,
     }
 
 
@@ -371,6 +375,7 @@ def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_we
 # high-resistance poly
 
 HEAD = 2.08
+RPM_MIN_W = 1.27
 
 
 def resistor(pen, x, y, w, l):
@@ -387,8 +392,9 @@ def resistor(pen, x, y, w, l):
             pen.box("licon", slot_x, bottom, slot_x + 2.0, bottom + 0.19)
         outer = left == x
         pen.box("li", left, y, right, y + w)
-        pen.cuts("mcon", 0.17, 0.19, left + 0.2 if outer else left + 0.12, y + 0.15,
-                 right - 0.12 if outer else right - 0.2, y + w - 0.15)
+        inset = 0.15 if w >= 0.47 else (w - 0.17) / 2
+        pen.cuts("mcon", 0.17, 0.19, left + 0.2 if outer else left + 0.12, y + inset,
+                 right - 0.12 if outer else right - 0.2, y + w - inset)
         head = (left + 0.06, y + 0.02, right + 0.025, y + w - 0.02) if outer else (left - 0.025, y + 0.02, right - 0.06, y + w - 0.02)
         pen.box("m1", *head)
         heads.append(head)
@@ -413,7 +419,9 @@ def resistor_implants(pen, x1, y1, x2, y2):
     """psdm, npc and rpm over a group of strips whose poly spans the box."""
     pen.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
     pen.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
-    pen.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    grow_x = max(0.2, (RPM_MIN_W - (x2 - x1)) / 2)
+    grow_y = max(0.2, (RPM_MIN_W - (y2 - y1)) / 2)
+    pen.box("rpm", x1 - grow_x, y1 - grow_y, x2 + grow_x, y2 + grow_y)
 
 
 # MIM capacitors
@@ -593,6 +601,36 @@ for level, side, count, gate in ((1, C2_SIDE, RG2_COUNT, "g2"), (2, C3_SIDE, RG3
     plain.box("m4", plate.right - 1.0, stack_y[0], left[2], stack_y[1])
     strap_y = (max(centre - 6.0, bottom.bottom + 0.5), max(centre - 4.0, bottom.bottom + 2.5))
     plain.box("m3", bottom.right - 1.0, strap_y[0], rail[0] + 0.5, strap_y[1])
+
+
+# deep n-well feeds of devices 2 to 4
+
+# Each ring leaves on its right side in metal 2 across the guard ring to the bottom of its
+# strip; the strip's top meets a metal 3 tongue of the drain sheet above the well.
+feed_x = column_right + RW_X_OFFSET
+feed_pen = Pen(0, 0, 90)
+for level in range(1, 4):
+    block = blocks[level]
+    top_end = block["drain_bottom"] + RW_TOP_OVER
+    low_end = top_end - (RW_L + 2 * HEAD)
+    heads = resistor(feed_pen, low_end, -(feed_x + RW_W), RW_W, RW_L)
+    resistor_implants(feed_pen, low_end, -(feed_x + RW_W), top_end, -feed_x)
+    well_head, drain_head = sorted((db.DBox(*head).transformed(feed_pen.trans) for head in heads), key=lambda box: box.bottom)
+    pad_x = (feed_x - 0.4, feed_x + RW_W + 0.4)
+
+    # well end
+    ring = block["ring_right"]
+    well_y = (well_head.bottom + 0.2, well_head.top - 0.2)
+    via_stack(plain, "m1", "m2", pad_x[0], well_y[0], pad_x[1], well_y[1])
+    plain.box("m2", ring[0], well_y[0], pad_x[1], well_y[1])
+    plain.cuts("via1", 0.15, 0.17, ring[0] + 0.1, well_y[0] + 0.1, ring[2] - 0.1, well_y[1] - 0.1)
+    label("m2", f"w{level + 1}", (ring[2] + pad_x[0]) / 2, sum(well_y) / 2)
+
+    # drain end
+    drain_y = (block["drain_bottom"] + 0.1, block["drain_bottom"] + 0.93)
+    assert drain_head.bottom < drain_y[0] and drain_y[1] < drain_head.top, "well feed misses its drain tongue"
+    via_stack(plain, "m1", "m3", pad_x[0], drain_y[0], pad_x[1], drain_y[1])
+    plain.box("m3", plate_x[1] - 1.0, drain_y[0], pad_x[1], drain_y[1])
 
 
 # Vgs-tracking ladder
