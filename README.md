@@ -228,10 +228,12 @@ pa_stack is drawn by a klayout.db script, layout/pa_stack.py (`make layout`,
 which writes build/layout/pa_stack.gds). Each stacked device is 240 fingers
 of 5 um in five rows, its source and drain collected as combs at opposite
 ends of the rows onto sheets that it shares with its neighbours, so that the
-wiring adds only about 0.11 pF from drain to source. Devices 2 to 4 and the
-ladder diodes 2 to 4 each sit in a deep n-well tied to their own drain, with
-the p-well tied to their source. The cell has one substrate net, vss_ps, and
-measures 127 by 256 um.
+wiring adds only about 0.11 pF from drain to source. Devices 2 to 4 each sit
+in a deep n-well whose n-tap ring is its own pin (w2 to w4) and reaches the
+device's drain through an 11 kohm res_high_po beside the guard ring. The
+ladder diodes 2 to 4 sit in deep n-wells tied to their own drain. Every
+p-well is tied to its device's source. The cell has one substrate net,
+vss_ps, and measures 127 by 256 um.
 
 ![pa_stack layout](doc/pa_stack_layout.png)
 
