@@ -42,10 +42,37 @@ K of 0.80 near 1.3 GHz with match_out returned on vss_ps
    The 1 nH vps bond resonated with the on-chip decoupling. 40 pF behind
    about 8 ohm damps it.
 
-Gate-2 time constant of 11.6 ns
-   8 pF on gate 2 fed from a ladder at 88 uA. Now 4 pF with 30 um diode
-   copies at 143 uA, about 4 ns at typical. *Open*: 15 ns at ss_cold, where
-   the ladder current falls to 14 uA.
+Gate-2 time constant and the ladder's density (*open*)
+   8 pF on gate 2 fed from a ladder at 88 uA gave 11.6 ns. Gate 2 now has
+   4 pF and 30 um diode copies. The ladder carries (vps - 4 Vgs)/(4 R), so
+   its current, the diodes' density and the time constant all follow the
+   corner. The table is the extraction of commit 4a09456 at the operating
+   point of the stack bench's deck (signoff/pa_stack.toml, bench stack) at
+   each corner, with the bench bias scaled for 6.00 mA in the stack. The time
+   constant is 1/(2 pi f) at the 3 dB point of the impedance into g2.
+
+   ======== ======= =================================== ========= ========== ==========
+   Corner   vps/4   DC Vds of devices 1 to 4 (V)        Ladder    Diodes     Gate 2
+   ======== ======= =================================== ========= ========== ==========
+   tt       0.750   0.740, 0.749, 0.748, 0.728          122 uA    4.1 uA/um  4.2 ns
+   ss_hot   0.675   0.601, 0.675, 0.676, 0.714          46 uA     1.5 uA/um  9.4 ns
+   ss_cold  0.675   0.554, 0.675, 0.678, 0.760          8.7 uA    0.3 uA/um  25.5 ns
+   ff_cold  0.825   0.871, 0.824, 0.821, 0.750          325 uA    10.8 uA/um 2.1 ns
+   ff_hot   0.825   0.902, 0.824, 0.817, 0.722          363 uA    12.1 uA/um 2.4 ns
+   ======== ======= =================================== ========= ========== ==========
+
+   Devices 2 and 3 sit on vps/4. A diode off the stack's 5 uA/um moves the
+   sources of devices 2 to 4 together, so device 1's Vds moves by that step
+   and device 4's by the opposite one. Device 4 also loses the 20 to 30 mV
+   across match_out's choke. At ss four
+   diode drops at 5 uA/um (2.91 V at ss_hot and 3.15 V at ss_cold) exceed the
+   2.7 V rail, so no string from vps can feed the diodes at that density, and
+   gate 4 would have to sit above vps. At ff the ladder runs above its 150 uA
+   budget. 15 um diodes with 9 um strips held ff_hot to 141 uA, but took
+   gate 2 to 39 ns at ss_cold and cost 0.28 dB of Psat at ss_hot on the
+   schematic (13.39 against 13.68 dBm, ``signoff sim signoff/glostack.toml
+   sweep --corner ss_hot --samples 0 --schematic``), so the ladder is
+   unchanged.
 
 Bottom slot shortened to lower M1's stress pushed M1 into its knee
    It cost 1.2 dB, so the ladder keeps four equal slots.
@@ -203,6 +230,11 @@ Overdrive's spur window never settled
    apart); the slow creep itself is still there and longer runs would show
    how far it goes.
 
+rpm narrower than 1.27 um around the well-feed strips
+   The 0.35 um strips took the ladder strips' 0.2 um rpm margin and came out
+   0.75 um wide, which KLayout's deck flags (rpm.1a). The rpm box now grows
+   to at least 1.27 um in each direction.
+
 Well junctions
 --------------
 
@@ -273,6 +305,15 @@ Psat and PAE at ss_hot (*open*)
    together with the driver, and damping across the gate capacitors instead
    of in their feeds. The rows psat, function and pae_sat stay in
    ``signoff/pending`` with these figures.
+
+Deep n-well rings still on their drains
+   The schematic put the wells of devices 2 to 4 on their own pins (w2 to
+   w4), each 11 kohm from its drain, while the drawing still tied each n-tap
+   ring to its drain sheet with a row of via 1, so the extraction stopped
+   with no label for w2 to w4. The via row is gone. Each ring now has metal 1
+   on its right side, and metal 2 takes it across the guard ring to a
+   0.35 x 10 um res_high_po, whose other head meets a metal 3 tongue of the
+   drain sheet above the well.
 
 Trim controller
 ---------------

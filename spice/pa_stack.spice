@@ -62,10 +62,14 @@ XC4 n4 vss_ps sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * gate ladder
 * Four equal slots of diode plus resistor between vps and vss put the slot points at
-* exactly vps/4 steps. Each gate sits one diode Vgs above its slot point, so the sources
-* of devices 2 to 4 follow the stack's own Vgs at every corner. D2 to D4 sit in their own
-* deep n-wells with the p-well on their source, like M2 to M4.
-* 30 um diodes: 143 uA at tt, near the stack's 5 uA/um
+* exactly vps/4 steps, and each gate sits one diode Vgs above its slot point. The string
+* carries (vps - 4 Vgs)/(4 R), so the diodes run at the stack's 5 uA/um only near tt.
+* At ss four Vgs at that density (2.8 to 3.2 V) exceed vps, so the diodes starve and
+* the gates sit low: at ss_cold device 1 loses about 120 mV and device 4 gains 80 mV.
+* At ff the string runs at over twice the density, 290 to 390 uA. A larger R that holds
+* ff within 150 uA starves ss further and cost 0.3 dB of Psat at ss_hot.
+* D2 to D4 sit in their own deep n-wells with the p-well on their source, like M2 to M4.
+* 30 um diodes: 122 uA at tt on the drawn cell, 4 uA/um
 XD1 t1 t1 vss vss_ps sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
 XR1 t1 a1 vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 XD2 g2 g2 a1 a1 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
