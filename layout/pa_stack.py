@@ -595,8 +595,9 @@ for level, side, count, gate in ((1, C2_SIDE, RG2_COUNT, "g2"), (2, C3_SIDE, RG3
     bottom, plate = mim(plain, bank_x - 3.0 - mim_width, mim_y, side)
     gate_mims.append(bottom)
     mim_floor = bottom.top + MIM_GAP
-    stack_y = (max(centre + 1.5, plate.bottom + 0.5), min(centre + 5.0, plate.top - 0.5))
-    assert stack_y[1] - stack_y[0] > 2.0 and stack_y[1] < extent[3] - 0.5, f"{gate}: MIM out of reach of its bank"
+    stack_y = (max(min(centre + 1.5, extent[3] - 3.0), extent[1] + 0.5, plate.bottom + 0.5),
+               min(centre + 5.0, extent[3] - 0.5, plate.top - 0.5))
+    assert stack_y[1] - stack_y[0] > 2.0 and stack_y[1] <= extent[3] - 0.5 + 1e-6, f"{gate}: MIM out of reach of its bank"
     via_stack(plain, "m1", "m4", left[0], stack_y[0], left[2], stack_y[1])
     plain.box("m4", plate.right - 1.0, stack_y[0], left[2], stack_y[1])
     strap_y = (max(centre - 6.0, bottom.bottom + 0.5), max(centre - 4.0, bottom.bottom + 2.5))
