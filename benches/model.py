@@ -21,7 +21,8 @@ def op1db(readings, what):
 def body(conditions):
     model.require_compiled()
     final = trim.final_test_code(conditions)
-    plot, log = drive.run(conditions, final.code, LEVELS_DBM, drive.SWEEP_CYCLES, "sweep")
+    plot, log = drive.run(conditions, final.code, LEVELS_DBM, drive.SWEEP_CYCLES, "sweep",
+                          nodes=drive.SWEEP_NODES)
     bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the sweep deck")
     transistors = drive.read_levels(plot, conditions, LEVELS_DBM)
 

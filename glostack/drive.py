@@ -27,7 +27,10 @@ IQ_NOMINAL = 6e-3
 STACK_GATES = ("xdut.xstk.g1i", "xdut.g2", "xdut.g3", "xdut.g4")
 G1 = "xdut.g1"
 STACK_NODES = ("vss_ps", "xdut.s2", "xdut.s3", "xdut.s4", "xdut.d4")
+DRAIN = "xdut.d4"
 DRIVER_NODES = ("xdut.gd", "xdut.dd", "vss")
+PORT_NODES = ("rf_src", "rf_in", "rf_out")
+RAIL_CURRENTS = ("vvdd", "vvps")
 
 # well junctions as (anode, cathode): p-well to deep n-well of devices 2 to 4 and
 # of the ladder diodes, then each deep n-well to the substrate
@@ -37,6 +40,11 @@ WELL_JUNCTIONS = (
     ("vss_ps", "xdut.w2"), ("vss_ps", "xdut.w3"), ("vss_ps", "xdut.w4"),
     ("vss_ps", "xdut.g2"), ("vss_ps", "xdut.g3"), ("vss_ps", "xdut.g4"),
 )
+
+# what each transient writes
+ALL_NODES = PORT_NODES + (G1,) + STACK_GATES + STACK_NODES + DRIVER_NODES \
+    + tuple(node for pair in WELL_JUNCTIONS for node in pair)
+SWEEP_NODES = PORT_NODES + STACK_GATES + STACK_NODES
 
 
 def source_peak(p_avail_dbm):
@@ -66,13 +74,16 @@ def stepped_ports(levels_dbm, cycles_per_level):
     ])
 
 
-def run(conditions, code, levels_dbm, cycles_per_level, name):
-    """One transient over all levels; returns the transient plot."""
+def run(conditions, code, levels_dbm, cycles_per_level, name, nodes=ALL_NODES,
+        currents=RAIL_CURRENTS):
+    """One transient over all levels, writing these node voltages and source currents.
+
+    Returns the transient plot and the log.
+    """
     stop = duration(levels_dbm, cycles_per_level)
     step = PERIOD / STEPS_PER_CYCLE
-    nodes = ["rf_src", "rf_in", "rf_out", G1] + list(STACK_GATES) + list(STACK_NODES) \
-        + list(DRIVER_NODES) + [node for pair in WELL_JUNCTIONS for node in pair]
-    saved = " ".join(f"v({n})" for n in dict.fromkeys(nodes)) + " i(vvdd) i(vvps)"
+    saved = " ".join([f"v({n})" for n in dict.fromkeys(nodes)]
+                     + [f"i({source})" for source in dict.fromkeys(currents)])
     body = deck.mission(conditions, code, stepped_ports(levels_dbm, cycles_per_level))
     control = f"""op
 print i(vmps)
@@ -148,6 +159,27 @@ def read_levels(plot, conditions, levels_dbm, cycles_per_level=SWEEP_CYCLES,
             raise rf.MeasureError(f"not settled at {level:g} dBm: {moved}")
         readings.append(second)
     return readings
+
+
+def drain_power(plot, first_cycle, cycles):
+    """Fundamental power flowing from the stack's drain into match_out, through the probe."""
+    t, t0 = _span(plot, first_cycle, cycles)[:2]
+    return rf.power_into(t, plot[f"v({DRAIN})"], plot[f"i({deck.DRAIN_PROBE})"],
+                         deck.FREQ, t0, cycles)
+
+
+def swing_shares(plot, first_cycle, cycles, nodes=STACK_NODES):
+    """Each stacked device's fundamental Vds swing as a share of the top drain's, bottom first."""
+    t, t0 = _span(plot, first_cycle, cycles)[:2]
+    return rf.swing_shares(t, [plot[f"v({n})"] for n in nodes], deck.FREQ, t0, cycles)
+
+
+def operating_vds(plot, nodes=STACK_NODES):
+    """Each stacked device's Vds at the transient's first point, its operating point."""
+    values = [float(plot[f"v({n})"][0]) for n in nodes]
+    if not all(math.isfinite(v) for v in values):
+        raise rf.MeasureError("the operating point holds a node voltage that is not finite")
+    return [high - low for low, high in zip(values[:-1], values[1:])]
 
 
 def quiescent(plot):

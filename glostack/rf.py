@@ -63,6 +63,32 @@ def power_in_load(t, v, resistance, freq, t_start, cycles):
     return abs(v1) ** 2 / (2.0 * resistance)
 
 
+def loss_db(p_in, p_out):
+    """Loss of a two-port in dB, from the power flowing into it and the power it delivers."""
+    if p_in <= 0:
+        raise MeasureError(f"power into the network is {p_in:g} W: the probe is missing "
+                           "or turned round")
+    if p_out <= 0:
+        raise MeasureError(f"power out of the network is {p_out:g} W")
+    return 10.0 * float(np.log10(p_in / p_out))
+
+
+def swing_shares(t, nodes, freq, t_start, cycles):
+    """Fundamental swing across each step of a chain of nodes, as a share of the whole.
+
+    nodes runs from the bottom of the chain to its top; the whole is the swing from
+    the first node to the last.
+    """
+    if len(nodes) < 3:
+        raise MeasureError(f"a chain needs at least three nodes, not {len(nodes)}")
+    whole = abs(phasor(t, np.asarray(nodes[-1]) - np.asarray(nodes[0]), freq, t_start, cycles))
+    # below a microvolt the shares are rounding noise
+    if not whole > 1e-6:
+        raise MeasureError("the chain has no swing from end to end")
+    return [abs(phasor(t, np.asarray(high) - np.asarray(low), freq, t_start, cycles)) / whole
+            for low, high in zip(nodes[:-1], nodes[1:])]
+
+
 def dbm(watts):
     watts = np.asarray(watts, dtype=float)
     if np.any(watts <= 0):
