@@ -3,14 +3,14 @@
 .subckt match_inter dd g1 vdd vss vss_ps
 
 * feed resistor
-* About 125 ohm in four pieces. Under drive the driver's mean current rises and the
-* extra drop here lowers the drain, which sets the clip level and so the g1 swing at
-* ss_hot. It can sit this low only with the output trap near 2f0, which keeps the
-* driver's peak at 1.97 V at ff_cold; 112 ohm gave 2.06 V there.
-XRF1 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=8.7
-XRF2 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=8.7
-XRF3 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=8.7
-XRF4 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=7.5
+* About 155 ohm in four pieces. Under drive the driver's mean current rises and the
+* extra drop here lowers the drain, which sets the clip level. The driver's peak at
+* ff_cold follows the drain's DC, so this value holds it near 1.88 V now that the
+* stack's bottom gate damps the tank less (137 ohm gave 2.01 V).
+XRF1 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=9.67
+XRF2 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=9.67
+XRF3 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=9.67
+XRF4 vdd vf vss sky130_fd_pr__res_high_po w=5.73 l=9.67
 
 * cold end decoupling
 * 7.2 pF: 9 ohm at 2.4 GHz

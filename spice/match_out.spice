@@ -2,43 +2,54 @@
 
 .subckt match_out d4 rf_out vps vss
 
-* choke and DC block
-* The choke is also the shunt arm of a high-pass L-section with the DC block. Both were
-* retuned for the most power at ss_hot once the well junctions loaded d4 (4.3 nH and
-* 3.5 pF before).
-* 3.6 nH, Q of 10
-lchoke vps nchoke 3.6n
-rchoke nchoke d4 5.429
-* 5 pF
-XCB d4 rf_out sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* choke and its return
+* 4.5 nH tunes out d4's capacitance and the second-harmonic trap's at 2.4 GHz. Its
+* parallel loss (Q of 10, about 680 ohm) is the largest share of the network's loss,
+* which is why no other shunt capacitor sits at d4.
+lchoke vps nchoke 4.5n
+rchoke nchoke d4 6.786
+* 20 pF beside the choke's cold end: its RF current returns here to the stack's
+* ground instead of through the damped decoupling below
+XCRET vps vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
-* stability and second-harmonic trap
-* Series trap near 3.9 GHz, damped by its own coil loss. At ss the stack has K below 1
-* from 2.75 to 4.6 GHz without it. Nearer 2f0 it gives more Psat at ss_hot, but with the
-* extracted core 0.13 pF (5 GHz) left K at 0.18 near 2.8 GHz at ss_cold, and 0.145 pF
-* left 0.999. 0.17 pF holds 1.27 there for 0.5 dB of Psat at ss_hot.
-* 10 nH, Q of 10
-ltrap d4 ntrap 10n
-rtrap ntrap ntrapc 15.08
-* 0.17 pF
-XCT ntrapc vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+* second-harmonic trap
+* 4 nH and 0.255 pF, about 5.0 GHz at typical. The MIM corners move it from 4.7 GHz
+* (ss) to 5.3 GHz (ff), so it is centred above 2f0 to favour the slow corners.
+* At 2.4 GHz it loads d4 like 0.33 pF.
+ltrap2 d4 ntrap2 4n
+rtrap2 ntrap2 ntrap2c 6.032
+XCT2 ntrap2c vss sky130_fd_pr__cap_mim_m3_1 w=11.14 l=11.14
 
-* vps decoupling
-* 10 pF
-XCD vps vss sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
-* 40 pF behind about 8 ohm to damp the supply bond near 1.3 GHz
-XRDA vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDB vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDC vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDD vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDE vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDF vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDG vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDH vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDI vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDJ vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDK vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XRDL vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=141.27 l=141.27
+* low-pass L-section and DC block
+* 1.2 nH in series (less the DC block's 3.3 ohm) and 0.44 pF across the load present
+* about 45 ohm at d4, the stack's best load at ss_hot
+lseries d4 nseries 1.2n
+rseries nseries nseriesc 1.810
+* 20 pF DC block
+XCB nseriesc rf_out sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+* 0.44 pF
+XCSH rf_out vss sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72
+
+* damped vps decoupling
+* 60 pF behind about 6 ohm damps the 1 nH supply bond against the 20 pF return
+* capacitor. 40 pF behind 8 ohm left a K of 0.99 near 0.8 GHz at ff_cold.
+XRD1 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD2 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD3 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD4 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD5 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD6 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD7 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD8 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD9 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD10 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD11 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD12 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD13 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD14 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD15 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD16 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRD17 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XCDD nd vss sky130_fd_pr__cap_mim_m3_1 w=173.06 l=173.06
 
 .ends match_out

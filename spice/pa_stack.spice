@@ -28,9 +28,10 @@ XRB g1 vb_ps vss_ps sky130_fd_pr__res_high_po w=5.73 l=1.86
 XCVB vb_ps vss_ps sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * bottom gate damping
-* About 10 ohm in series with the bottom gate, with about 25 ohm at gate 2. Without
-* them K goes negative from 2.5 to 10 GHz through the vss_ps bond. Twice these values
-* were needed before the two grounds were tied at RF, and cost 2.5 dB of Psat.
+* About 8.5 ohm (12 strips) in series with the bottom gate. It also damps the
+* interstage tank, so fewer ohms buy gain at the cost of the driver's peak at ff_cold:
+* 14 strips instead of 10 gave 0.64 dB more gain at the ff, 85 C, 1.62 V, 2.7 V
+* crossing and 70 mV more driver peak.
 XRS1A g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS1B g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS1C g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
@@ -41,24 +42,45 @@ XRS1G g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS1H g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS1I g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS1J g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS1K g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS1L g1 g1i vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * gate RF networks
+* Each gate's series resistor sets how firmly it is held, and with it that device's
+* share of d4's swing. Gates 2 to 4 once took 25, 45 and 45 ohm for K at ss_cold,
+* which left devices 2 and 3 with a fifth of the swing each. The output network's
+* second-harmonic trap and low-pass section now hold K, so the resistors are cut to
+* 6, 25 and 25 ohm and every device carries 0.25 to 0.27 of d4's swing at ss_hot.
 * 4 pF: enough to ground gate 2, small enough for a 4 ns tap time constant
 XRG2A g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRG2B g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRG2C g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRG2D g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2E g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2F g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2G g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2H g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2I g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2J g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2K g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2L g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2M g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2N g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2O g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG2P g2 n2 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XC2 n2 vss_ps sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 * 1.2 pF, larger values cost K margin near 3.5 GHz
-* Gates 3 and 4 take two resistors each (about 45 ohm), not four. With the well
-* junctions in place, four left K at -0.3 near 4.6 GHz at ss_cold.
 XRG3A g3 n3 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRG3B g3 n3 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG3C g3 n3 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG3D g3 n3 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XC3 n3 vss_ps sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
-* 0.5 pF, same limit
+* 0.3 pF: with 0.5 pF the top device took 0.30 of the swing at ss_hot
 XRG4A g4 n4 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRG4B g4 n4 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
-XC4 n4 vss_ps sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XRG4C g4 n4 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRG4D g4 n4 vss_ps sky130_fd_pr__res_high_po w=5.73 l=0.51
+XC4 n4 vss_ps sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10
 
 * gate ladder
 * Four equal slots of diode plus resistor between vps and vss put the slot points at
