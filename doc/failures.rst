@@ -50,6 +50,15 @@ Gate-2 time constant of 11.6 ns
 Bottom slot shortened to lower M1's stress pushed M1 into its knee
    It cost 1.2 dB, so the ladder keeps four equal slots.
 
+Devices 2 and 3 carried a fifth of the swing each
+   At ss_hot and full drive the four devices carried 0.38, 0.24, 0.25 and 0.33
+   of d4's fundamental swing, with the bottom device in its knee. The series
+   resistors at gates 2 to 4 (25, 45 and 45 ohm), added for K with the old
+   output network, held the gates too loosely. Once the rebuilt match_out held
+   K, they were cut to 6, 25 and 25 ohm (16, 4 and 4 strips), the bottom gate's
+   to 8.5 ohm, and gate 4's capacitor went from 0.5 to 0.3 pF, which brings the
+   shares to 0.27, 0.25, 0.27 and 0.27 (sweep at ss_hot).
+
 Driver and matching
 -------------------
 
@@ -85,6 +94,41 @@ g1 slow to recover after drive steps
    130 ns (300 cycles), which the sweep and overdrive benches reported as
    unsettled windows. The feed is now about 180 ohm with 20 pF on vb_ps, in
    both pa_stack and pa_replica.
+
+Driver peak of 1.99 V at ff_cold after the stack's gate resistors were cut
+   The bottom gate's series resistor also damps the interstage tank, so
+   cutting it raised the driver's drain swing. The feed resistor went from
+   about 137 to 155 ohm (typical values), which lowers the drain's DC and
+   brings the peak back to 1.86 V (overdrive at ff_cold).
+
+Half of the driver's gate shunt no longer moves K
+   The planted fault that leaves out one of the two gate-shunt strips took K
+   to 0.80 at ss_cold with the old output network. With the rebuilt match_out
+   K stays at 1.52 or more (sparam at ss_cold and ff_cold with the patch
+   applied), so the fault is no longer caught by stability_k. A fault that
+   writes match_out's supply-bond damping as one strip instead of seventeen
+   (tests/faults/vps_damping_one_strip.patch) takes K to 0.65 near 0.83 GHz
+   at ff_cold.
+
+Gain at the ff, 85 C, 1.62 V, 2.7 V crossing
+   The rebuilt output network and the higher driver feed left the gain there
+   just under 15 dB. The driver's gate shunt went from about 110 to 120 ohm
+   and the bottom gate resistor from 10 to 12 strips, which gives 15.54 dB
+   (``signoff sim crossings/glostack.toml sparam --corner ff_hot_low
+   --samples 0``) with the driver's peak still at 1.86 V at ff_cold.
+
+Harmonics short of -25 dBc at full drive (*open*)
+   With the second-harmonic trap at d4 and the low-pass L-section, H2 is
+   -26.9, -23.5, -26.1, -28.4 and -19.6 dBc and H3 -18.2, -27.9, -20.5,
+   -14.8 and -18.8 dBc at tt, ss_hot, ss_cold, ff_cold and ff_hot (sweep).
+   The trap's MIM moves it from about 4.7 GHz at the slow corners to 5.3 GHz
+   at the fast ones, and the fast corners drive the stack into a square wave.
+   A third-harmonic trap at rf_out brought H3 at ff_cold to -22.6 dBc, and a
+   second-harmonic trap at rf_out H2 and H3 at ss_hot to -31.5 and -31.6 dBc,
+   but both changed d4's third-harmonic termination so that the stack's peak
+   rose from 1.60 to 1.75 and 1.78 V and the deep n-well forward bias from
+   0.20 to 0.29 and 0.28 V at ff_cold (overdrive), against the 0.3 V row. The
+   traps were not taken.
 
 Bias and trim
 -------------
@@ -245,8 +289,8 @@ Driver-limited Psat at ss_hot
    raises the driver's peak). A feed of about 125 ohm and a 5.7 pF series
    divider, with the trap lowering the ff_cold peak to 1.97 V, fix part of it.
 
-Psat and PAE at ss_hot (*open*)
-   Three attempts were recorded, each with its figure at ss_hot.
+Psat and PAE at ss_hot
+   Six attempts were recorded, each with its figure at ss_hot.
 
    1. Retune of match_out for the wells (choke 3.6 nH, DC block 5 pF) and 45
       ohm at gates 3 and 4 for K at ss_cold: 11.54 dBm and 16.4% on the
@@ -266,13 +310,27 @@ Psat and PAE at ss_hot (*open*)
       K at 1.27 and leaves 11.88 dBm and 17.7% at ss_hot (sweep and sparam at
       ss_hot and ss_cold, ``signoff sim signoff/glostack.toml``).
 
-   The bottom device's Vds swings 0.57 V and reaches its knee while devices
-   2 to 4 swing only 0.33 to 0.40 V, because the p-well junction across each
-   upper device's Vds (about 0.46 pF) shunts the gate networks' division.
-   The levers left are a low-pass output section, re-centring the g1 divider
-   together with the driver, and damping across the gate capacitors instead
-   of in their feeds. The rows psat, function and pae_sat stay in
-   ``signoff/pending`` with these figures.
+   4. The deep n-wells of devices 2 to 4 held at their drains' DC through
+      about 11 kohm instead of tied to them, with the core redrawn and
+      extracted and everything else as in attempt 3: 12.93 dBm and 22.3%.
+      match_out lost 0.95 dB at Psat, and the devices carried 0.38, 0.24,
+      0.25 and 0.33 of d4's swing.
+   5. match_out rebuilt: a 4.5 nH choke with its own 20 pF return capacitor,
+      a second-harmonic trap at d4 (4 nH and 0.255 pF), a low-pass L-section
+      that presents about 45 ohm, a 20 pF DC block, and the supply bond
+      damped by 60 pF behind 6 ohm. 13.72 dBm and 24.8%, loss 0.59 dB, shares
+      0.35, 0.23, 0.26 and 0.34.
+   6. With K now held by the output network, the gate resistors cut to 8.5,
+      6, 25 and 25 ohm and gate 4's capacitor to 0.3 pF (Power stage), and
+      the driver's feed and gate shunt raised for its peak and the crossing
+      gain (Driver and matching): 15.03 dBm and 30.1%, loss 0.59 dB, shares
+      0.27, 0.25, 0.27 and 0.27. Least K is 1.72 (ff_cold), and the stack's
+      peak at 3.3 V is 1.60 V (ff_cold).
+
+   Attempts 4 to 6 ran on the extraction of the redrawn core (``signoff sim
+   signoff/glostack.toml sweep --corner ss_hot --samples 0``). For attempt 6
+   the gate-network strips and gate 4's capacitor were edited into the
+   extracted netlist, until the core is redrawn to the schematic's values.
 
 Trim controller
 ---------------

@@ -32,7 +32,7 @@ XCSH rf_out vss sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72
 
 * damped vps decoupling
 * 60 pF behind about 6 ohm damps the 1 nH supply bond against the 20 pF return
-* capacitor. 40 pF behind 8 ohm left a K of 0.99 near 0.8 GHz at ff_cold.
+* capacitor. 40 pF behind 8 ohm left K at 1.15 near 0.8 GHz at ff_cold.
 XRD1 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRD2 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRD3 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
