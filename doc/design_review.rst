@@ -377,3 +377,112 @@ vb_ps down 6 to 11 mV through the loop; RF on g1 and s2 is not rectified to
 any figure that matters; the loop has no wrong resting state; the calibrated
 trim's arithmetic gives ±1 LSB. The supply share and self-heating were not
 checked by the review.
+
+Third round: the drawn core and the whole specification built
+-------------------------------------------------------------
+
+Once every part of the specification was built, the design was read again
+as a designer reads it: the netlists and comments of every block, the layout
+and finger-merging scripts, the configurations, the pending list, the faults,
+and the waveforms of a clean-clone CI run device by device at full drive at
+ss_hot, tt and ff_cold. A diagnostic run with ideal elements at ss_hot (load,
+second-harmonic termination, drive at g1, well connection) measured where the
+missing power went. Cases 22 to 29 came out of that reading. The failing
+cases quote the CI run of commit bde5268.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - serious
+     - Psat 11.88 dBm and PAE 17.7% at ss_hot on the extracted core, against
+       13 dBm and 20%. At full drive the bottom device swung 0.59 V and sat
+       in its knee while devices 2 to 4 added 0.2 to 0.3 V each, and d4 swung
+       1.28 V of the 2.7 V rail. match_out lost 0.95 dB at Psat, 0.40 dB of
+       it where the choke's RF current returned through the 8 ohm damped vps
+       decoupling. With ideal elements, a lossless 40 to 65 ohm load with a
+       2f0 short at d4 gave 13.8 to 14.3 dBm, and deep n-wells held at their
+       drains' DC through 20 kohm gave 12.85 dBm.
+     - Each deep n-well of devices 2 to 4 sits at its drain's DC through
+       11 kohm, drawn in the cell, so its two junctions are in series at RF.
+       match_out has a 4.5 nH choke with its own 20 pF return, a 2f0 trap at
+       d4, a low-pass L-section that presents about 45 ohm, and damping on
+       the supply bond alone. The gate networks were resized so each device
+       carries about a quarter of d4's swing, and the driver's feed and gate
+       shunt were retuned for its stress and the gain at the crossings.
+     - Rows psat, pae_sat and function on the extracted core at every
+       corner; the sweep's loss_db, share1 to share4 and vds1_v to vds4_v;
+       rows well_forward and stability_k.
+   * - 23
+     - serious
+     - The Iq row read vss_ps, which also carries the bias's 1:20 reference
+       device (about 0.3 mA), and the trim aimed that sum at 6 mA. The stack
+       then sat near 5.71 mA, and the worst sample read 5.884 mA at ss_hot,
+       about 5.60 mA in the stack itself.
+     - iq_ps_ma and iq_fresh_ma are the stack's own drain current, read by a
+       0 V probe that the benches place between d4 and match_out. The tester
+       still reads vss_ps, takes 20/21 of it as the stack's current, aims the
+       first search at 6 mA and scales the second by that figure, and screens
+       it at 6 mA ±3.5%.
+     - Rows iq_trim and iq_fresh at every corner with 20 samples; the trim
+       bench's tester_error_pct.
+   * - 24
+     - serious
+     - The gate ladder's current is (vps - 4 Vgs)/(4 R): about 14 uA at
+       ss_cold, a tenth of the stack's density, and above the 150 uA budget
+       at ff and 3.3 V. The taps track Vgs only near tt and gate 2's time
+       constant reaches 15 ns at ss_cold.
+     - Not fixed. At ss four diode drops at the stack's 5 uA/um exceed the
+       2.7 V rail, so no string from vps can feed the diodes at that density,
+       and a string that holds ff within 150 uA starves ss further and cost
+       0.3 dB of Psat at ss_hot. The taps' error and gate 2's time constant
+       are stated per corner (Design failures, Power stage) and the case is
+       listed as open.
+     - The sweep's vds1_v to vds4_v at every corner; signoff/pending.
+   * - 25
+     - minor
+     - Stress, driver stress and well forward bias were read over the last 20
+       of 240 cycles, so a burst's leading edge was never judged. It added
+       13 mV on the stack and 23 mV on the driver at ff_cold.
+     - The overdrive input starts with no RF and its peaks are read over the
+       whole burst from the RF onset. Spurs stay on the settled end.
+     - Rows stress, driver_stress and well_forward.
+   * - 26
+     - minor
+     - Two entries marked open in the design failures (gate 2's 15 ns at
+       ss_cold and 0.438 V at g1 at ss_hot) were missing from the pending
+       list.
+     - Every open entry of the design failures stands in signoff/pending with
+       its figure.
+     - signoff/pending, which CI prints.
+   * - 27
+     - minor
+     - The spur row's 60-cycle window resolves 40 MHz bins, so it is blind
+       near each harmonic, where sidebands of the vb_ps loop (4 to 10 MHz) or
+       of the ladder would sit.
+     - The row's text states the offsets from each harmonic that it covers.
+       The loop bench's phase margin covers the loop.
+     - Rows spur and loop_pm.
+   * - 28
+     - minor
+     - The stack bench ran 120 cycles, fewer than the 140 that the gate
+       networks need at ff_cold, and checked only the output power for
+       settling.
+     - It uses the shared settling check with the gate means, over a run
+       long enough for ff_cold, and reads its peaks over the whole burst.
+     - Row stress of signoff/pa_stack.toml.
+   * - 29
+     - minor
+     - pa_replica's comment said its gate had the same quarter feed as g1;
+       pd of the itrim mirror, the itrim switch and the comparator's pair was
+       written 0.56 or 1.12 for 20.56 or 21.12; the trap comment's
+       frequency was wrong; XMFOLLOW's deep n-well had no junctions.
+     - Comments and perimeters corrected, the follower's well junctions
+       added, and the trap replaced with the new output network.
+     - The netlist rules' tests; trim at every corner.

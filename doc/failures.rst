@@ -98,11 +98,14 @@ Driver Vgs of 1.82 V at full drive
    A 1.7 times gate step-up in the first match. The shunt was lowered to about
    110 ohm.
 
-Swing window at g1 cannot close over the corners
+Swing window at g1 cannot close over the corners (*open*)
    The driver's clip level follows vdd less the feed resistor's drop, so the
    swing ratio from ff to ss is 1.35 at kit corners and 1.54 with res_high_po
-   at its limits, against 1.33 allowed by 0.45 to 0.6 V. The divider is
-   centred on the 0.6 V maximum. *Open*: 0.438 V at ss_hot.
+   at its limits, against 1.33 allowed by the plan's 0.45 to 0.6 V. With the
+   rebuilt output network and the 155 ohm feed, g1 peaks at 0.45 to 0.46 V
+   at ss_hot and 0.72 to 0.75 V at ff_cold (overdrive). The stack's peak at
+   ff_cold and 3.3 V, which the 0.6 V bound was set to protect, stays at
+   1.6 V against the 2.0 V row, so the ff end is listed rather than mended.
 
 Whole-amplifier K of -1.2 at 3.0 GHz
    match_out's vps decoupling returned on vss, the driver's ground bond. It
@@ -389,13 +392,12 @@ A start held high restarted the search
 Crossings
 ---------
 
-Gain short at the fast, hot, low-supply crossing (*open*)
-   At ff, 85 C, 1.62 V and 2.7 V the small-signal gain is 14.13 dB against
-   15 dB (``make crossings``, recorded in Crossings). ff_hot at its own 1.98 V
-   and 3.3 V gives 16.5 dB; the cause at the low rails was not analysed yet.
-   Every other figure of the trim, sparam and startup benches
-   held at the four crossings. The case stays listed in ``signoff/pending``
-   until the driver's bias or the g1 divider is mended for it.
+Gain short at the fast, hot, low-supply crossing
+   At ff, 85 C, 1.62 V and 2.7 V the small-signal gain was 14.13 dB against
+   15 dB, while ff_hot at its own 1.98 V and 3.3 V gave 16.5 dB. The rebuilt
+   match_out, the driver's gate shunt at about 120 ohm and the bottom gate's
+   resistor at 12 strips mend it (Driver and matching, Gain at the ff, 85 C,
+   1.62 V, 2.7 V crossing), and ``make crossings`` records the figure.
 
 Model
 -----
