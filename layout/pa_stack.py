@@ -15,15 +15,15 @@ DIODE_NF = 6
 RB_W, RB_L = 5.73, 1.86
 # Magic reads a res_high_po body as the drawn length less 0.16 um and wants it at least
 # 0.35 um long, so 0.51 um is the shortest length that passes its rules.
-RS1_W, RS1_L, RS1_COUNT = 5.73, 0.51, 10
 RG_W, RG_L = 5.73, 0.51
-RG2_COUNT, RG3_COUNT, RG4_COUNT = 4, 2, 2
+RS1_COUNT = 12
+RG2_COUNT, RG3_COUNT, RG4_COUNT = 16, 4, 4
 LADDER_W, LADDER_L = 2.85, 1.8
 RW_W, RW_L = 0.35, 10.0
 CVB_SIDE = 100.0
 C2_SIDE = 44.57
 C3_SIDE = 24.34
-C4_SIDE = 15.66
+C4_SIDE = 12.10
 
 # drawing choices
 MAX_FINGERS_PER_ROW = 48
@@ -50,6 +50,10 @@ WELL_EDGES = (1.0, 1.465, 2.03, 2.43)
 DNW_GAP = 7.0
 D4_STRAP_W = 10.0
 MIM_GAP = 2.0
+# gate banks: columns each, and where a row's gate strap and node via stack sit in its strip
+RS1_COLUMNS, RG2_COLUMNS, RG3_COLUMNS, RG4_COLUMNS = 4, 4, 2, 2
+STRIP_GAP = 0.6
+NODE_ZONE, GATE_ZONE = (0.6, 2.6), (3.2, 5.4)
 LADDER_X_GAP = 11.0
 # well feed resistors sit right of the guard ring, their well end above the gate feed
 RW_X_OFFSET = 3.0
@@ -536,72 +540,98 @@ rail = (column_left - 3.0, bus_bottom[0], column_left - 1.0, guard_top)
 plain.box("m3", *rail)
 
 
+# gate resistor banks
+
+def gate_bank(right, centre, count, columns, spine):
+    """count strips in columns side by side, right edge at right, centred on centre in y.
+
+    Neighbouring columns share a head bar. The two outer bars and every second bar between
+    them are the gate side, joined in metal 2 at each row to the gate spine; the others are
+    the node side. Returns the node bars, each row's bottom and the bank's extent."""
+    rows = count // columns
+    assert rows * columns == count and columns % 2 == 0, f"{count} strips do not fill {columns} columns"
+    span = RG_L + 2 * HEAD
+    left_x = right - (columns * span + (columns - 1) * STRIP_GAP)
+    bottom = centre - (rows * RG_W + (rows - 1) * STRIP_GAP) / 2
+    bars = []
+    for column in range(columns):
+        left, right_bar, extent = resistor_column(plain, left_x + column * (span + STRIP_GAP), bottom, RG_W, RG_L, rows)
+        if bars:
+            bars[-1] = (bars[-1][0], left[1], left[2], left[3])
+            plain.box("m1", *bars[-1])
+        else:
+            bars.append(left)
+        bars.append(right_bar)
+    extent = (left_x, bottom, right, extent[3])
+    resistor_implants(plain, *extent)
+
+    row_bottoms = [bottom + row * (RG_W + STRIP_GAP) for row in range(rows)]
+    for y in row_bottoms:
+        low, high = y + GATE_ZONE[0], y + GATE_ZONE[1]
+        plain.box("m2", bars[0][0], low, spine[2], high)
+        for bar in bars[0::2]:
+            plain.cuts("via1", 0.15, 0.17, bar[0] + 0.085, low + 0.085, bar[2] - 0.085, high - 0.085)
+    return bars[1::2], row_bottoms, extent
+
+
 # bottom gate: series resistors, feed resistor and the vb_ps MIM
 
-centre = level_centre(0)
-span = RS1_L + 2 * HEAD
-per_column = RS1_COUNT // 2
-inner_x = rail[0] - 1.0 - span
-outer_x = inner_x - 0.6 - span
-bank_y = centre - (per_column * RS1_W + (per_column - 1) * 0.6) / 2
-inner_left, inner_right, inner_extent = resistor_column(plain, inner_x, bank_y, RS1_W, RS1_L, per_column)
-outer_left, outer_right, outer_extent = resistor_column(plain, outer_x, bank_y, RS1_W, RS1_L, per_column)
-resistor_implants(plain, outer_extent[0], outer_extent[1], inner_extent[2], inner_extent[3])
-plain.box("m1", outer_right[0], outer_right[1], inner_left[2], inner_left[3])
 spine = blocks[0]["left_spine"]
-for number in range(per_column):
-    middle = bank_y + number * (RS1_W + 0.6) + RS1_W / 2
-    plain.box("m2", outer_left[0], middle - 1.5, spine[2], middle + 1.5)
-    for bar in (outer_left, inner_right):
-        plain.cuts("via1", 0.15, 0.17, bar[0] + 0.085, middle - 1.415, bar[2] - 0.085, middle + 1.415)
-label("m2", "g1i", (rail[2] + column_left) / 2, bank_y + RS1_W / 2, pin=False)
+g1_bars, rows, g1_extent = gate_bank(rail[0] - 1.0, level_centre(0), RS1_COUNT, RS1_COLUMNS, spine)
+label("m2", "g1i", (rail[2] + column_left) / 2, rows[0] + sum(GATE_ZONE) / 2, pin=False)
 
-# feed resistor below the bank, current along y
-g1_bar = (outer_right[0], outer_right[1], inner_left[2], inner_left[3])
+# feed resistor below the bank, current along y, its g1 end on a bar joining the g1 heads
 rb_pen = Pen(0, 0, 90)
-rb_x = (g1_bar[0] + g1_bar[2]) / 2 - RB_W / 2
-rb_top = bank_y - 3.0
+rb_x = (g1_extent[0] + g1_extent[2]) / 2 - RB_W / 2
+rb_top = g1_extent[1] - 3.0
 rb_bottom = rb_top - (RB_L + 2 * HEAD)
 # rotated by 90 degrees: local (x, y) lands at (-y, x)
 heads = resistor(rb_pen, rb_bottom, -(rb_x + RB_W), RB_W, RB_L)
 resistor_implants(rb_pen, rb_bottom, -(rb_x + RB_W), rb_top, -rb_x)
 rb_heads = [db.DBox(*head).transformed(rb_pen.trans) for head in heads]
 vb_head, g1_head = sorted(rb_heads, key=lambda box: box.bottom)
-plain.box("m1", g1_bar[0], g1_head.bottom, g1_bar[2], g1_bar[1] + 1.0)
-label("m1", "g1", (g1_bar[0] + g1_bar[2]) / 2, (g1_bar[1] + g1_bar[3]) / 2)
+joint_top = g1_extent[1] - 0.4
+plain.box("m1", g1_bars[0][0], g1_head.bottom, g1_bars[-1][2], joint_top)
+for bar in g1_bars:
+    plain.box("m1", bar[0], joint_top - 0.5, bar[2], bar[3])
+label("m1", "g1", (g1_bars[0][0] + g1_bars[0][2]) / 2, level_centre(0))
 
 # gate networks of gates 2 to 4
 
-# Each MIM sits left of its bank, moved up when it would run into the bank or MIM below.
+# Each MIM sits left of its bank, moved up when it would run into the bank or MIM below. Its
+# top plate reaches the node bars in metal 4 and its bottom plate the rail in metal 3, at
+# every row that the plates cover.
 gate_mims = []
-mim_floor = outer_extent[3] + MIM_GAP
-for level, side, count, gate in ((1, C2_SIDE, RG2_COUNT, "g2"), (2, C3_SIDE, RG3_COUNT, "g3"), (3, C4_SIDE, RG4_COUNT, "g4")):
+mim_floor = g1_extent[3] + MIM_GAP
+for level, side, count, columns, gate in ((1, C2_SIDE, RG2_COUNT, RG2_COLUMNS, "g2"), (2, C3_SIDE, RG3_COUNT, RG3_COLUMNS, "g3"),
+                                          (3, C4_SIDE, RG4_COUNT, RG4_COLUMNS, "g4")):
     centre = level_centre(level)
-    span = RG_L + 2 * HEAD
-    bank_x = rail[0] - 1.0 - span
-    bank_y = centre - (count * RG_W + (count - 1) * 0.6) / 2
-    left, right, extent = resistor_column(plain, bank_x, bank_y, RG_W, RG_L, count)
-    resistor_implants(plain, *extent)
+    node_bars, rows, extent = gate_bank(rail[0] - 1.0, centre, count, columns, blocks[level]["left_spine"])
+    middle_row = rows[len(rows) // 2]
+    label("m2", gate, (rail[2] + column_left) / 2 + 1.0, middle_row + sum(GATE_ZONE) / 2)
 
-    # feed from the gate spine to the g side of the bank
-    spine = blocks[level]["left_spine"]
-    plain.box("m2", right[0], centre - 1.0, spine[2], centre + 1.0)
-    plain.cuts("via1", 0.15, 0.17, right[0] + 0.085, centre - 0.915, right[2] - 0.085, centre + 0.915)
-    label("m2", gate, (rail[2] + column_left) / 2 + 1.0, centre)
-
-    # MIM left of the bank, its top plate reached from the n side
     mim_width, mim_height = mim_size(side)
     mim_y = max(centre - mim_height / 2, mim_floor + 0.5)
-    bottom, plate = mim(plain, bank_x - 3.0 - mim_width, mim_y, side)
+    bottom, plate = mim(plain, extent[0] - 3.0 - mim_width, mim_y, side)
     gate_mims.append(bottom)
     mim_floor = bottom.top + MIM_GAP
-    stack_y = (max(min(centre + 1.5, extent[3] - 3.0), extent[1] + 0.5, plate.bottom + 0.5),
-               min(centre + 5.0, extent[3] - 0.5, plate.top - 0.5))
-    assert stack_y[1] - stack_y[0] > 2.0 and stack_y[1] <= extent[3] - 0.5 + 1e-6, f"{gate}: MIM out of reach of its bank"
-    via_stack(plain, "m1", "m4", left[0], stack_y[0], left[2], stack_y[1])
-    plain.box("m4", plate.right - 1.0, stack_y[0], left[2], stack_y[1])
-    strap_y = (max(centre - 6.0, bottom.bottom + 0.5), max(centre - 4.0, bottom.bottom + 2.5))
-    plain.box("m3", bottom.right - 1.0, strap_y[0], rail[0] + 0.5, strap_y[1])
+
+    plate_rows = bottom_rows = 0
+    for y in rows:
+        low, high = y + NODE_ZONE[0], y + NODE_ZONE[1]
+        for bar in node_bars:
+            via_stack(plain, "m1", "m4", bar[0], low, bar[2], high)
+        reach = (max(low, plate.bottom + 0.5), min(high, plate.top - 0.5))
+        if reach[1] - reach[0] >= 1.0:
+            plain.box("m4", plate.right - 1.0, reach[0], node_bars[-1][2], reach[1])
+            plate_rows += 1
+        else:
+            plain.box("m4", node_bars[0][0], low, node_bars[-1][2], high)
+        low, high = y + GATE_ZONE[0], y + GATE_ZONE[1]
+        if bottom.bottom + 0.5 <= low and high <= bottom.top - 0.5:
+            plain.box("m3", bottom.right - 1.0, low, rail[0] + 0.5, high)
+            bottom_rows += 1
+    assert plate_rows and bottom_rows, f"{gate}: MIM out of reach of its bank"
 
 
 # deep n-well feeds of devices 2 to 4
