@@ -177,7 +177,7 @@ show as a positive well figure.
 Layout
 ------
 
-pa_stack measures 127 by 256 um. Each stacked device is 240 fingers of 5 um
+pa_stack measures 143 by 256 um. Each stacked device is 240 fingers of 5 um
 in five rows, with source and drain collected as combs at opposite ends of
 the rows.
 

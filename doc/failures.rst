@@ -279,6 +279,16 @@ rpm narrower than 1.27 um around the well-feed strips
    0.75 um wide, which KLayout's deck flags (rpm.1a). The rpm box now grows
    to at least 1.27 um in each direction.
 
+Gate banks taller than their device
+   With the new strip counts in the old arrangement, gate 2's 16 strips
+   (101 um) ran through the banks of gates 1 and 3, and the bottom gate's
+   taller bank pushed the feed resistor's vb_ps via stack into the vb_ps MIM,
+   which failed KLayout's via3.1_a and via3.2 and Magic's capm.8-via2.4. Each
+   bank is now drawn as columns side by side that share their head bars (four
+   for gates 1 and 2, two for gates 3 and 4), so it stays beside its own gate
+   spine. Every row has its own strap to the spine and its own via stack up to
+   the MIM.
+
 Well junctions
 --------------
 

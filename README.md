@@ -233,7 +233,7 @@ in a deep n-well whose n-tap ring is its own pin (w2 to w4) and reaches the
 device's drain through an 11 kohm res_high_po beside the guard ring. The
 ladder diodes 2 to 4 sit in deep n-wells tied to their own drain. Every
 p-well is tied to its device's source. The cell has one substrate net,
-vss_ps, and measures 127 by 256 um.
+vss_ps, and measures 143 by 256 um.
 
 ![pa_stack layout](doc/pa_stack_layout.png)
 
