@@ -374,8 +374,10 @@ Psat and PAE at ss_hot
 
    Attempts 4 to 6 ran on the extraction of the redrawn core (``signoff sim
    signoff/glostack.toml sweep --corner ss_hot --samples 0``). For attempt 6
-   the gate-network strips and gate 4's capacitor were edited into the
-   extracted netlist, until the core is redrawn to the schematic's values.
+   the gate-network strips and gate 4's capacitor were first edited into the
+   extracted netlist. The core redrawn to those values gave 15.05 dBm and
+   30.2%, shares 0.27, 0.25, 0.27 and 0.27, and least K 1.77 at ss_cold and
+   1.71 at ff_cold (sweep at ss_hot, sparam at ss_cold and ff_cold).
 
 Deep n-well rings still on their drains
    The schematic put the wells of devices 2 to 4 on their own pins (w2 to
