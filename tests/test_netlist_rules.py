@@ -74,3 +74,34 @@ def test_no_active_elements(path):
         assert letter not in "vibefghsw", f"{path.name}: ideal element {card}"
         assert letter != "m", f"{path.name}: bare MOS card {card} (use the kit subcircuit)"
         assert letter != "d", f"{path.name}: bare diode card {card} (use the kit subcircuit)"
+
+
+def gate_edge_faults(card):
+    """Names of pd or ps on a kit MOS card that do not exceed the device's width.
+
+    The kit's models run with permod 1, so pd and ps include the gate edges and the
+    model takes the width off each. A value at or under the width leaves no junction
+    sidewall at all.
+    """
+    words = card.split()
+    positional = [w for w in words[1:] if "=" not in w]
+    if positional[-1].lower() not in MOS:
+        return []
+    params = {k.lower(): float(v) for k, v in (w.split("=", 1) for w in words if "=" in w)}
+    return [name for name in ("pd", "ps") if params[name] <= params["w"]]
+
+
+def test_gate_edge_check_catches_a_dropped_digit():
+    good = "XM1 d g s b sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.8 as=5.8 pd=20.56 ps=41.16"
+    assert gate_edge_faults(good) == []
+    assert gate_edge_faults(good.replace("pd=20.56", "pd=0.56")) == ["pd"]
+    assert gate_edge_faults("XR1 a b vss sky130_fd_pr__res_high_po w=0.35 l=10") == []
+    with pytest.raises(KeyError):
+        gate_edge_faults("XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 ps=2.58")
+
+
+@pytest.mark.parametrize("path", FILES, ids=lambda p: p.name)
+def test_perimeters_include_the_gate_edges(path):
+    for card in cards(path):
+        if card.lower().startswith("x"):
+            assert not gate_edge_faults(card), f"{path.name}: {card}"
