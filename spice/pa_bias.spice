@@ -25,6 +25,14 @@ Xdac0_buf dac0_b dac0_on vdd vss inv
 XMCTAT ctat_d ref_r vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
 * body on source in its own deep n-well, so ctat_d stays low at ss cold
 XMFOLLOW pg ctat_d ref_r ref_r sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+* follower well junctions
+* The deep n-well sits on vdd. Areas are estimated for one row of 20 fingers inside the
+* rings of pa_stack's ladder diodes: p-well 240.86 um^2 and 67.12 um, deep n-well
+* 314.24 um^2 and 75.36 um. As in pa_stack_wells, each junction gets an area of 1e-6 um^2
+* and carries its bottom capacitance in perim (kit cj/cjsw of 1.04 um for pw2dn and
+* 0.096 um for ps2dn), because the kit's series resistance over the real area stalls ngspice.
+XPWFOLLOW ref_r vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=318
+XDNFOLLOW vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1e-6 perim=106
 XRCTAT ref_r vss vss sky130_fd_pr__res_high_po w=0.69 l=89.8
 * cascoded feed of four units: uncascoded, the 0.15 um feed moved ref_r 28 mV over the vdd range
 XMCTAT_FEED ctat_x pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 m=4 mult=4 ad=2.32 as=4.64 pd=16.58 ps=33.16
