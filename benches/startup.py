@@ -16,6 +16,9 @@ OBSERVE_US = 50.0
 EN_RISE_US = 120.0
 OFF_US = 2.0
 
+# the four stacked devices' own current, negative into the stack
+STACK_CURRENT = f"i({deck.DRAIN_PROBE})"
+
 
 def wanted_current(conditions):
     """Stack current of the mid-scale code from an operating point with en high."""
@@ -23,8 +26,8 @@ def wanted_current(conditions):
                       deck.rf_ports(), deck.held_code(MID_CODE), deck.no_trim_pins()])
     log = deck.run(conditions, "startup_op",
                    deck.build(conditions, f"glostack start-up reference at {conditions.name}",
-                              body, "op\nprint i(vmps)"))
-    current = deck.measured(log, "i(vmps)")
+                              body, f"op\nprint {STACK_CURRENT}"))
+    current = -deck.measured(log, STACK_CURRENT)
     if current < 1e-3:
         raise deck.SimError(f"the operating point holds only {1e3 * current:.3f} mA: "
                             "it did not find the wanted state")
@@ -56,13 +59,13 @@ def transient(conditions, name, en, stop_us):
                                     ramp=f"{RAMP_US:g}u", en=en),
                       deck.rf_ports(), deck.held_code(MID_CODE), deck.no_trim_pins()])
     probes = " ".join(BRANCHES.values())
-    control = (f"save i(vmps) v(en) {probes}\ntran 20n {stop_us:g}u 0 50n\n"
-               f"write {name}.raw i(vmps) v(en) {probes}")
+    control = (f"save {STACK_CURRENT} v(en) {probes}\ntran 20n {stop_us:g}u 0 50n\n"
+               f"write {name}.raw {STACK_CURRENT} v(en) {probes}")
     deck.run(conditions, name, deck.build(conditions, f"glostack {name} at {conditions.name}",
                                           body, control))
     plot = raw.read_plot(conditions.folder / f"{name}.raw", "transient")
     branches = {key: float(plot[f"i({probe})"][-1]) for key, probe in BRANCHES.items()}
-    return plot["time"], plot["i(vmps)"], branches
+    return plot["time"], -plot[STACK_CURRENT], branches
 
 
 def body(conditions):

@@ -13,25 +13,33 @@ def body(conditions):
     bench.figure("code", final.code)
     bench.figure("err", int(final.err or not final.done))
     bench.figure("stored", int(final.stored))
-    bench.figure("iq_test_ma", final.iq_ps_ma)
+    bench.figure("iq_test_ma", final.idle.stack_ma)
+    bench.figure("iq_vssps_test_ma", final.idle.vssps_ma)
     bench.figure("code_first", final.code_first)
-    bench.figure("iq_first_ma", final.iq_first_ma)
+    bench.figure("iq_first_ma", final.idle_first.stack_ma)
+    bench.figure("iq_vssps_first_ma", final.idle_first.vssps_ma)
     bench.figure("itrim_second_ma", final.itrim_second_ma)
 
+    # the tester's stack current, 20/21 of vss_ps, against the stack's own
+    misread = max(abs(trim.tester_stack_ma(idle.vssps_ma) / idle.stack_ma - 1)
+                  for idle in (final.idle, final.idle_first))
+    bench.figure("tester_error_pct", 100 * misread)
+
     if conditions.is_final_test():
-        iq, pdc, fingerprint = final.iq_ps_ma, final.pdc_q_mw, final.fingerprint
+        held, fingerprint = final.idle, final.fingerprint
         fresh = final
     else:
-        iq, pdc, fingerprint = trim.run_held(conditions, final.code)
+        held, fingerprint = trim.run_held(conditions, final.code)
         fresh = trim.run_trim(conditions, name="corner_trim")
     bench.same_die(final.fingerprint, fingerprint, "the held-code deck")
     bench.same_die(final.fingerprint, fresh.fingerprint, "the corner trim")
 
-    bench.figure("iq_ps_ma", iq)
-    bench.figure("pdc_q_mw", pdc)
+    bench.figure("iq_ps_ma", held.stack_ma)
+    bench.figure("iq_vssps_ma", held.vssps_ma)
+    bench.figure("pdc_q_mw", held.pdc_mw)
     bench.figure("code_corner", fresh.code)
     bench.figure("err_corner", int(fresh.err or not fresh.done))
-    bench.figure("iq_fresh_ma", fresh.iq_ps_ma)
+    bench.figure("iq_fresh_ma", fresh.idle.stack_ma)
     bench.figure("settle_lsb", max(final.settle_lsb, fresh.settle_lsb))
     bench.figure("start_margin_us", min(final.start_margin_us, fresh.start_margin_us))
 

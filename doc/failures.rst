@@ -142,7 +142,24 @@ Loop bench broken at the wrong node
 
 First search 6.5% high
    The reference device's 0.3 mA returns on vss_ps and is part of the
-   reading. The first itrim is scaled by 20/21 to match.
+   reading. The first itrim was scaled by 20/21 to match, which aimed the
+   whole reading at 6 mA (see the next entry).
+
+Trim aimed at the sum on vss_ps
+   The trim's target, the Iq rows and the final-test screen all read vss_ps,
+   which also returns the bias's 1:20 reference device. The stack itself then
+   sat near 5.71 mA at tt, and the worst sample of the last run (5.884 mA read
+   at ss_hot) near 5.60 mA, outside 5.64 to 6.36 mA. The figures now read the
+   stack's own current at a 0 V probe between d4 and match_out. The tester,
+   which can only read vss_ps, takes 20/21 of its reading: the first itrim is
+   6 mA / 4 plus half an LSB (1.511 mA), the second is scaled by 6 mA over
+   20/21 of the first reading, and the screen applies to 20/21 of the second.
+   The DAC needs 5% more current for this, which put the ss codes 3 higher,
+   at 25 without mismatch. Its base grew from 42 to 45 units, and the trims
+   find the same codes as before (15, 22 and 7 at tt, ss and ff) with the
+   stack at 6.03 to 6.04 mA after final test (``signoff sim
+   signoff/glostack.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+   --samples 0 --schematic``).
 
 One clock counted twice by the controller
    At ss_cold one trim in 20 raised done a clock early, and the trim bench

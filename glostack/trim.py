@@ -14,16 +14,13 @@ COSIM = deck.ROOT / "build" / "trim_sar_cosim.vvp"
 # The controller is copied into the run folder and named there in lower case.
 COSIM_LOCAL = "trim_sar_cosim.vvp"
 
-# The first search sinks the bottom device's share of 6 mA over 4, plus half an
-# LSB because the search keeps the last code at which the replica was still too
-# weak. The bias's reference device (1:20) returns on vss_ps too, so the bottom
-# device carries 20/21 of the reading.
+# The first search sinks the stack's 6 mA over 4, plus half an LSB because the
+# search keeps the last code at which the replica was still too weak.
 REPLICA_RATIO = 4
 REFERENCE_RATIO = 20
 IQ_TARGET_MA = 6.0
 LSB_SHARE = 0.015
-ITRIM_MA = (IQ_TARGET_MA * REFERENCE_RATIO / (REFERENCE_RATIO + 1) / REPLICA_RATIO
-            * (1 + LSB_SHARE / 2))
+ITRIM_MA = IQ_TARGET_MA / REPLICA_RATIO * (1 + LSB_SHARE / 2)
 SCREEN = 0.035
 
 # tester timing in us; trim_sar samples start on the rising clock edge
@@ -60,25 +57,41 @@ def timeline(count):
     return searches
 
 
+def tester_stack_ma(vssps_ma):
+    """The stack's current as the tester takes it from its vss_ps reading.
+
+    With the replica off, vss_ps returns the stack and the bias's 1:20 reference
+    device, so the stack carries 20/21 of the reading.
+    """
+    return vssps_ma * REFERENCE_RATIO / (REFERENCE_RATIO + 1)
+
+
+@dataclass
+class Idle:
+    """Currents and power over an idle window with the replica off."""
+    stack_ma: float
+    vssps_ma: float
+    pdc_mw: float
+
+
 @dataclass
 class TrimResult:
     code: int
     done: bool
     err: bool
-    iq_ps_ma: float
-    pdc_q_mw: float
+    idle: Idle
     fingerprint: tuple
     code_first: int
-    iq_first_ma: float
+    idle_first: Idle
     itrim_second_ma: float
     settle_lsb: float
     start_margin_us: float
 
     @property
     def stored(self):
-        """What the tester stores: done, no rail, and the current in the screen."""
+        """What the tester stores: done, no rail, and its stack current in the screen."""
         return (self.done and not self.err
-                and abs(self.iq_ps_ma / IQ_TARGET_MA - 1) <= SCREEN)
+                and abs(tester_stack_ma(self.idle.vssps_ma) / IQ_TARGET_MA - 1) <= SCREEN)
 
 
 def _tester(searches, itrim_ma, calibrate):
@@ -96,8 +109,8 @@ def _tester(searches, itrim_ma, calibrate):
     lines += [f"vstart start_a 0 pwl({' '.join(start)})",
               "vload load_a 0 0", "vcode code_a 0 0"]
 
-    # The vss_ps reading after the first search is averaged over the same
-    # window as the figure and held, and the second itrim is scaled from it.
+    # The vss_ps reading after the first search is averaged over the same window
+    # as the figures and held. The second itrim is scaled by 6 mA over 20/21 of it.
     lines += [
         "* first search's itrim (mA), released after done",
         f"vfirst first_on 0 pwl(0 0 1u 1 {first.done_us + 0.5}u 1 {first.done_us + 0.6}u 0)",
@@ -114,7 +127,8 @@ def _tester(searches, itrim_ma, calibrate):
             f"vsecond second_on 0 pwl(0 0 {first.stop_us + 0.1}u 0 {first.stop_us + 0.2}u 1 "
             f"{second.done_us + 0.5}u 1 {second.done_us + 0.6}u 0)",
             f"blevel level 0 v = {itrim_ma:.6g} * (v(first_on) + v(second_on) * "
-            f"{IQ_TARGET_MA:g} / max(v(reading), 0.5 * {IQ_TARGET_MA:g}))",
+            f"{IQ_TARGET_MA:g} / max(v(reading) * {REFERENCE_RATIO} / {REFERENCE_RATIO + 1}, "
+            f"0.5 * {IQ_TARGET_MA:g}))",
         ]
     else:
         lines.append(f"blevel level 0 v = {itrim_ma:.6g} * v(first_on)")
@@ -141,19 +155,26 @@ def _tester(searches, itrim_ma, calibrate):
     return "\n".join(lines), stop
 
 
+IDLE_SOURCES = (("istack", deck.DRAIN_PROBE), ("iq", "vmps"), ("idd", "vvdd"), ("ips", "vvps"))
+
+
 def _idle_measures(suffix, stop_us):
-    """Stack current and both rails averaged over the window that ends at stop_us."""
+    """Stack, vss_ps and both rails' currents averaged over the window that ends at stop_us."""
     t0 = stop_us - WINDOW_US
     return "\n".join(f"meas tran {name}{suffix} avg i({source}) from={t0}u to={stop_us}u"
-                     for name, source in (("iq", "vmps"), ("idd", "vvdd"), ("ips", "vvps")))
+                     for name, source in IDLE_SOURCES)
 
 
-def _idle_result(conditions, log, suffix):
-    """(vss_ps current in mA, DC power of both rails in mW) from _idle_measures."""
-    iq = deck.measured(log, f"iq{suffix}") * 1e3
-    pdc = -(deck.measured(log, f"idd{suffix}") * conditions.vdd
-            + deck.measured(log, f"ips{suffix}") * conditions.vps) * 1e3
-    return iq, pdc
+def idle_result(vdd, vps, log, suffix):
+    """An Idle from the log of _idle_measures.
+
+    The drain probe and the rail sources read negative for current into the chip,
+    and vmps positive for current returning through vss_ps.
+    """
+    return Idle(stack_ma=-deck.measured(log, f"istack{suffix}") * 1e3,
+                vssps_ma=deck.measured(log, f"iq{suffix}") * 1e3,
+                pdc_mw=-(deck.measured(log, f"idd{suffix}") * vdd
+                         + deck.measured(log, f"ips{suffix}") * vps) * 1e3)
 
 
 def _search_measures(index, search):
@@ -191,13 +212,12 @@ write {name}.raw v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sense_en) v(sar_done)
     last = len(searches) - 1
     done = all(deck.measured(log, f"done{k}") > 0.9 for k in range(len(searches)))
     err = any(deck.measured(log, f"err{k}") > 0.9 for k in range(len(searches)))
-    iq, pdc = _idle_result(conditions, log, last)
     settle, margin = settling(conditions.folder / f"{name}.raw", searches)
     return TrimResult(code=_code(log, last), done=done, err=err,
-                      iq_ps_ma=iq, pdc_q_mw=pdc,
+                      idle=idle_result(conditions.vdd, conditions.vps, log, last),
                       fingerprint=deck.read_fingerprint(log),
                       code_first=_code(log, 0),
-                      iq_first_ma=deck.measured(log, "iq0") * 1e3,
+                      idle_first=idle_result(conditions.vdd, conditions.vps, log, 0),
                       itrim_second_ma=deck.measured(log, "itrim_second"),
                       settle_lsb=settle, start_margin_us=margin)
 
@@ -258,7 +278,7 @@ def settling(path, searches):
 
 
 def run_held(conditions, code, name="held"):
-    """Power up with a stored code, as in mission mode; idle current and power."""
+    """Power up with a stored code, as in mission mode: its Idle and fingerprint."""
     stop = timeline(1)[0].stop_us
     body = "\n".join([
         deck.supplies(conditions.vdd, conditions.vps),
@@ -272,19 +292,19 @@ def run_held(conditions, code, name="held"):
     text = deck.build(conditions, f"glostack held code {code} at {conditions.name}",
                       body, control)
     log = deck.run(conditions, name, text)
-    iq, pdc = _idle_result(conditions, log, "_held")
-    return iq, pdc, deck.read_fingerprint(log)
+    return (idle_result(conditions.vdd, conditions.vps, log, "_held"),
+            deck.read_fingerprint(log))
 
 
 def final_test_code(conditions):
     """The code this die stores at final test (25 C, nominal supplies).
 
     Raises when the tester would store no code: a search that did not finish
-    or ended on a rail, or a current outside the screen.
+    or ended on a rail, or 20/21 of the vss_ps reading outside the screen.
     """
     result = run_trim(conditions.at_final_test(), name="final_test_trim")
     if not result.stored:
         raise deck.SimError(f"final-test trim not stored: done {result.done}, "
                             f"err {result.err}, code {result.code}, "
-                            f"{result.iq_ps_ma:.3f} mA")
+                            f"{result.idle.vssps_ma:.3f} mA on vss_ps")
     return result

@@ -82,11 +82,11 @@ XMEN_VBPS vb_ps en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 XMEN_VBDRV vb_drv en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC base
-* 42 units: one LSB is 1.8% of the output at code 15 and 2.2% at code 3. The
+* 45 units: one LSB is 1.7% of the output at code 15 and 2.1% at code 3. The
 * 25 C codes must span the resistor corners and the reference device's mismatch,
 * which took codes 1 to 31 with 50 units.
-XMDAC_BASE base_x pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 m=42 mult=42 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMDAC_BASE_C ref_d pc base_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 m=42 mult=42 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMDAC_BASE base_x pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 m=45 mult=45 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMDAC_BASE_C ref_d pc base_x vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 m=45 mult=45 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * DAC bits
 * A bit is switched at its cascode gate: pc when on, vdd when off. Series switches
@@ -136,7 +136,8 @@ XMOTA_LOAD ota_m ota_m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as
 XMOTA_OUT vb_ps ota_m vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vb_drv copy
-* 20/0.15 units beside the DAC's, on the same cascode gates: 1.25x, about 375 uA at mid-code
+* 20/0.15 units beside the DAC's, on the same cascode gates, 1.25 times their width.
+* 42 base units against the DAC's 45 give about 375 uA at mid-code.
 XMDRV_BASE drv_base_x pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 m=42 mult=42 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMDRV_BASE_C vb_drv pc drv_base_x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 m=42 mult=42 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMDRV4 drv4_x pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 m=16 mult=16 ad=2.9 as=5.8 pd=20.58 ps=41.16
