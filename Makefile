@@ -83,7 +83,7 @@ extract: layout
 DRIFT_SIM := signoff sim signoff/glostack.toml trim --samples 0 -j 2
 drift: venv rtl extract
 	$(RUN) python3 scripts/record.py doc/drift.rst "Held-code drift" \
-		"The power-stage current on vss_ps with the code that the same die stored at 25 C and nominal supplies (iq_ps_ma, the figure of the iq_trim row), against temperature at each process with both supplies at nominal, and against vdd and vps alone at typical. iq_test_ma is the current at final test." \
+		"The four stacked devices' own quiescent current with the code that the same die stored at 25 C and nominal supplies (iq_ps_ma, the figure of the iq_trim row), against temperature at each process with both supplies at nominal, and against vdd and vps alone at typical. iq_test_ma is the current at final test." \
 		-- sh -c "$(DRIFT_SIM) --corner tt,ss_hot,ff_hot --at temp=-40,25,85 --at vdd=1.8 --at vps=3.0 --out build/signoff/drift.temp && $(DRIFT_SIM) --corner tt --at vdd=1.62,1.8,1.98 --out build/signoff/drift.vdd && $(DRIFT_SIM) --corner tt --at vps=2.7,3.0,3.3 --out build/signoff/drift.vps"
 
 # fine sweep of the fitted model at every corner, into doc/model_sweep.*, outside CI

@@ -567,11 +567,12 @@ def write_margins(out, path, run):
 
 TRIM_STEPS = (
     ("code_first", "Code after the first search"),
-    ("iq_first_ma", "vss_ps current I1 after the first search (mA)"),
-    ("itrim_second_ma", "itrim of the second search, 1.439 mA x 6 mA / I1 (mA)"),
+    ("iq_vssps_first_ma", "vss_ps current I1 after the first search (mA)"),
+    ("itrim_second_ma", "itrim of the second search, 1.511 mA x 6 mA / (20/21 x I1) (mA)"),
     ("code", "Code after the second search"),
-    ("iq_test_ma", "vss_ps current I2 after the second search (mA)"),
-    ("stored", "Stored (1: done, no err, I2 within 6 mA ±3.5%)"),
+    ("iq_vssps_test_ma", "vss_ps current I2 after the second search (mA)"),
+    ("stored", "Stored (1: done, no err, 20/21 x I2 within 6 mA ±3.5%)"),
+    ("iq_test_ma", "The stack's own current after the second search (mA)"),
 )
 
 
