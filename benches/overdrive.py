@@ -5,52 +5,49 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from glostack import bench, deck, drive, rf, trim  # noqa: E402
+from glostack import bench, deck, drive, trim  # noqa: E402
 
 FULL_DRIVE_DBM = 5
-# The gate networks and g1 take about 60 cycles to settle after drive starts, and
-# up to 140 at ff_cold with the extracted core. Peaks are read over the last 20 of
-# 240 cycles once its two halves agree, and spurs over the last 60 once those two
-# halves agree as well.
+# The burst starts from no RF, and its leading edge ramps over one cycle.
+QUIET_CYCLES = 4
+# The gate networks and g1 take about 60 cycles to settle after the onset, and up
+# to 140 at ff_cold with the extracted core. Peaks are read over the whole burst,
+# so the leading edge counts too. The burst is 240 cycles so that the last 20
+# agree between their halves, and the last 60 used for the spurs as well.
 CYCLES = 240
-PEAK_CYCLES = 20
-# 60 cycles put the bins 40 MHz apart, so a tone from about 80 MHz up shows.
-# Anything slower moves the window's halves apart and fails the settling check.
+SETTLED_CYCLES = 20
+# 60 cycles put the bins 40 MHz apart, and the three bins at each harmonic are
+# skipped. A tone 60 MHz or more from DC and from every harmonic reads within
+# 1.4 dB, one 40 MHz off reads 6 dB low, and closer ones hardly show.
 # A 100-cycle window failed that check at tt and ss_cold: the vb_ps loop follows
 # the rise of s2 under drive through its 140 ns filter, and the output still
 # creeps by about 0.05 dB over 50 cycles at 240.
 SPUR_CYCLES = 60
 
 
-def agree(plot, conditions, start, cycles, what):
-    half = cycles // 2
-    first = drive.window(plot, conditions, start, half)
-    second = drive.window(plot, conditions, start + half, half)
-    moved = drive.settled(first, second)
-    if moved:
-        raise rf.MeasureError(f"not settled over {what}: {moved}")
-
-
 def body(conditions):
     final = trim.final_test_code(conditions)
-    plot, log = drive.run(conditions, final.code, [FULL_DRIVE_DBM], CYCLES, "overdrive")
+    plot, log = drive.run(conditions, final.code, [FULL_DRIVE_DBM], CYCLES, "overdrive",
+                          quiet_cycles=QUIET_CYCLES)
     bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the overdrive deck")
 
-    start = CYCLES - PEAK_CYCLES
-    spur_start = CYCLES - SPUR_CYCLES
-    agree(plot, conditions, start, PEAK_CYCLES, f"the last {PEAK_CYCLES} cycles")
-    agree(plot, conditions, spur_start, SPUR_CYCLES, f"the last {SPUR_CYCLES} cycles")
+    end = QUIET_CYCLES + CYCLES
+    settled_start = end - SETTLED_CYCLES
+    spur_start = end - SPUR_CYCLES
+    drive.check_settled(plot, conditions, settled_start, SETTLED_CYCLES,
+                        f"the last {SETTLED_CYCLES} cycles")
+    drive.check_settled(plot, conditions, spur_start, SPUR_CYCLES, f"the last {SPUR_CYCLES} cycles")
 
-    stress = drive.stack_stress(plot, start, PEAK_CYCLES)
-
-    # driver
+    # peaks over the whole burst
+    stress = drive.stack_stress(plot, QUIET_CYCLES, CYCLES)
     gd, dd, vss = drive.DRIVER_NODES
-    driver = max(drive.peak_across(plot, start, PEAK_CYCLES, a, b)
+    driver = max(drive.peak_across(plot, QUIET_CYCLES, CYCLES, a, b)
                  for a, b in ((dd, vss), (gd, dd), (gd, vss)))
-    g1_peak = drive.swing_peak(plot, start, PEAK_CYCLES, drive.G1)
+    well = drive.well_forward(plot, QUIET_CYCLES, CYCLES)
 
-    # well junctions and output spectrum
-    well = drive.well_forward(plot, start, PEAK_CYCLES)
+    # g1's swing about its own mean, so over the settled end
+    g1_peak = drive.swing_peak(plot, settled_start, SETTLED_CYCLES, drive.G1)
+
     spur_dbc, spur_hz = drive.output_spur(plot, spur_start, SPUR_CYCLES)
 
     bench.figure("code", final.code)

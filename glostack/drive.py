@@ -44,18 +44,29 @@ def source_peak(p_avail_dbm):
     return math.sqrt(8.0 * deck.R_SOURCE * 1e-3 * 10 ** (p_avail_dbm / 10.0))
 
 
-def duration(levels_dbm, cycles_per_level):
-    return len(levels_dbm) * cycles_per_level * PERIOD
+def duration(levels_dbm, cycles_per_level, quiet_cycles=0):
+    return (quiet_cycles + len(levels_dbm) * cycles_per_level) * PERIOD
 
 
-def stepped_ports(levels_dbm, cycles_per_level):
-    """B-source sine whose amplitude steps at each level, ramped over a cycle."""
-    points = ["0", f"{source_peak(levels_dbm[0]):.6g}"]
+def stepped_ports(levels_dbm, cycles_per_level, quiet_cycles=0):
+    """B-source sine whose amplitude steps at each level, ramped over a cycle.
+
+    With quiet_cycles the source first stays off for that many cycles and then
+    ramps up to the first level over one cycle, like a burst's leading edge.
+    """
+    if quiet_cycles < 0 or int(quiet_cycles) != quiet_cycles:
+        raise deck.SimError(f"quiet cycles must be a whole number from 0, not {quiet_cycles}")
+    onset = quiet_cycles * PERIOD
+    if quiet_cycles:
+        points = ["0", "0", f"{onset:.6e}", "0",
+                  f"{onset + PERIOD:.6e}", f"{source_peak(levels_dbm[0]):.6g}"]
+    else:
+        points = ["0", f"{source_peak(levels_dbm[0]):.6g}"]
     for k in range(1, len(levels_dbm)):
-        t_step = k * cycles_per_level * PERIOD
+        t_step = onset + k * cycles_per_level * PERIOD
         points += [f"{t_step:.6e}", f"{source_peak(levels_dbm[k - 1]):.6g}",
                    f"{t_step + PERIOD:.6e}", f"{source_peak(levels_dbm[k]):.6g}"]
-    points += [f"{duration(levels_dbm, cycles_per_level):.6e}",
+    points += [f"{duration(levels_dbm, cycles_per_level, quiet_cycles):.6e}",
                f"{source_peak(levels_dbm[-1]):.6g}"]
     envelope = "pwl(time, " + ", ".join(points) + ")"
     return "\n".join([
@@ -66,14 +77,15 @@ def stepped_ports(levels_dbm, cycles_per_level):
     ])
 
 
-def run(conditions, code, levels_dbm, cycles_per_level, name):
-    """One transient over all levels; returns the transient plot."""
-    stop = duration(levels_dbm, cycles_per_level)
+def run(conditions, code, levels_dbm, cycles_per_level, name, quiet_cycles=0):
+    """One transient over all levels, after quiet_cycles with no RF; returns the plot."""
+    stop = duration(levels_dbm, cycles_per_level, quiet_cycles)
     step = PERIOD / STEPS_PER_CYCLE
     nodes = ["rf_src", "rf_in", "rf_out", G1] + list(STACK_GATES) + list(STACK_NODES) \
         + list(DRIVER_NODES) + [node for pair in WELL_JUNCTIONS for node in pair]
     saved = " ".join(f"v({n})" for n in dict.fromkeys(nodes)) + " i(vvdd) i(vvps)"
-    body = deck.mission(conditions, code, stepped_ports(levels_dbm, cycles_per_level))
+    body = deck.mission(conditions, code,
+                        stepped_ports(levels_dbm, cycles_per_level, quiet_cycles))
     control = f"""op
 print i(vmps)
 {deck.fingerprint_lines()}
@@ -83,7 +95,7 @@ write {name}.raw {saved}"""
     log = deck.run(conditions, name, text)
     iq = deck.measured(log, "i(vmps)")
     if not 0.5 * IQ_NOMINAL < iq < 1.5 * IQ_NOMINAL:
-        raise deck.SimError(f"the operating point has {1e3 * iq:.3f} mA in the stack: "
+        raise deck.SimError(f"the operating point returns {1e3 * iq:.3f} mA on vss_ps: "
                             "the bias did not start")
     plot = raw.read_plot(conditions.folder / f"{name}.raw", "transient")
     return plot, log
@@ -208,3 +220,13 @@ def stack_stress(plot, first_cycle, cycles, gates=STACK_GATES, nodes=STACK_NODES
         for high, low in ((drain, source), (gate, drain), (gate, source)):
             stress = max(stress, peak_across(plot, first_cycle, cycles, high, low))
     return stress
+
+
+def check_settled(plot, conditions, first_cycle, cycles, what, gates=STACK_GATES):
+    """Raise unless the two halves of a window agree in power, DC power and gate means."""
+    half = cycles // 2
+    first = window(plot, conditions, first_cycle, half, gates)
+    second = window(plot, conditions, first_cycle + half, half, gates)
+    moved = settled(first, second)
+    if moved:
+        raise rf.MeasureError(f"not settled over {what}: {moved}")

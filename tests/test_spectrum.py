@@ -101,3 +101,16 @@ def test_garbled_junction_input():
         rf.forward_bias([], [])
     with pytest.raises(rf.MeasureError):
         rf.forward_bias([0.0, np.nan], [0.0, 0.0])
+
+
+@pytest.mark.parametrize("offset_mhz, low, high", [(60, -41.5, -40.0), (80, -40.1, -39.9),
+                                                   (40, -46.2, -45.8), (10, -70.0, -60.0)])
+def test_spur_near_a_harmonic(offset_mhz, low, high):
+    # 60 cycles give 40 MHz bins, and the three bins at each harmonic are skipped
+    cycles = 60
+    t = uneven_time(cycles)
+    for harmonic in (1, 2):
+        f_spur = harmonic * FREQ + offset_mhz * 1e6
+        y = tone(t, 1.0, FREQ) + tone(t, 0.2, 2 * FREQ) + tone(t, 0.01, f_spur, 0.3)
+        dbc, _ = rf.largest_spur(t, y, FREQ, 0.0, cycles)
+        assert low < dbc < high
