@@ -28,7 +28,7 @@ SPUR_CYCLES = 60
 def body(conditions):
     final = trim.final_test_code(conditions)
     plot, log = drive.run(conditions, final.code, [FULL_DRIVE_DBM], CYCLES, "overdrive",
-                          quiet_cycles=QUIET_CYCLES)
+                          quiet_cycles=QUIET_CYCLES, steps_per_cycle=drive.PEAK_STEPS_PER_CYCLE)
     bench.same_die(final.fingerprint, deck.read_fingerprint(log), "the overdrive deck")
 
     end = QUIET_CYCLES + CYCLES

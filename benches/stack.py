@@ -8,8 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from glostack import bench, deck, drive, raw, rf  # noqa: E402
 
 FULL_DRIVE_DBM = 5
-CYCLES = 120
-PEAK_CYCLES = 20
+# As in the overdrive bench: a burst from no RF, with peaks over all of it. The gate
+# networks need up to 140 cycles at ff_cold, and the last 20 must then agree.
+QUIET_CYCLES = 4
+CYCLES = 240
+SETTLED_CYCLES = 20
 
 GATES = ("xstk.g1i", "g2", "g3", "g4")
 NODES = ("vss_ps", "s2", "s3", "s4", "d4")
@@ -35,39 +38,37 @@ BLOCKS = ("match_in", "pa_driver", "match_inter", "pa_stack_wells", "match_out")
 
 
 def body(conditions):
-    stop = drive.duration([FULL_DRIVE_DBM], CYCLES)
+    stop = drive.duration([FULL_DRIVE_DBM], CYCLES, QUIET_CYCLES)
+    # The stack alone has no spike that 64 points a cycle miss: at ff_cold they read
+    # within 3 mV of 256 points, which take 21 minutes on the unmerged extraction.
     step = drive.PERIOD / drive.STEPS_PER_CYCLE
-    saved = " ".join(f"v({n})" for n in ("rf_out",) + GATES + NODES)
+    saved = " ".join(f"v({n})" for n in ("rf_src", "rf_in", "rf_out") + GATES + NODES)
+    saved += " i(vvdd) i(vvps)"
     includes = "\n".join(f".include {deck.ROOT / 'spice' / (name + '.spice')}"
                          for name in BLOCKS)
     text = deck.build(conditions, f"pa_stack alone at full drive, {conditions.name}",
                       "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=None),
-                                 drive.stepped_ports([FULL_DRIVE_DBM], CYCLES)]),
+                                 drive.stepped_ports([FULL_DRIVE_DBM], CYCLES, QUIET_CYCLES)]),
                       f"""op
 print i(vmps)
 tran {step:.10e} {stop:.10e} 0 {step:.10e}
 write stack.raw {saved}""",
                       top=includes + "\n" + STAGE)
     log = deck.run(conditions, "stack", text)
+    # the bench's own biases return on vss, so vss_ps carries the stack alone
     iq = deck.measured(log, "i(vmps)")
     if not 0.5 * drive.IQ_NOMINAL < iq < 1.5 * drive.IQ_NOMINAL:
         raise deck.SimError(f"the stack's quiescent current is {1e3 * iq:.3f} mA")
     plot = raw.read_plot(conditions.folder / "stack.raw", "transient")
 
-    half = PEAK_CYCLES // 2
-    start = CYCLES - PEAK_CYCLES
-    t = plot["time"]
-    powers = [rf.power_in_load(t, plot["v(rf_out)"], deck.R_LOAD, deck.FREQ,
-                               first * drive.PERIOD, half)
-              for first in (start, start + half)]
-    moved = abs(float(rf.dbm(powers[1]) - rf.dbm(powers[0])))
-    if moved > drive.SETTLED_POUT_DB:
-        raise rf.MeasureError(f"output power moved {moved:.3f} dB over the last "
-                              f"{PEAK_CYCLES} cycles")
+    start = QUIET_CYCLES + CYCLES - SETTLED_CYCLES
+    drive.check_settled(plot, conditions, start, SETTLED_CYCLES,
+                        f"the last {SETTLED_CYCLES} cycles", GATES)
+    settled = drive.window(plot, conditions, start, SETTLED_CYCLES, GATES)
 
     bench.figure("iq_ma", iq * 1e3)
-    bench.figure("pout_dbm", float(rf.dbm(powers[1])))
-    bench.figure("vstress_v", drive.stack_stress(plot, start, PEAK_CYCLES, GATES, NODES))
+    bench.figure("pout_dbm", float(rf.dbm(settled.p_out)))
+    bench.figure("vstress_v", drive.stack_stress(plot, QUIET_CYCLES, CYCLES, GATES, NODES))
 
 
 if __name__ == "__main__":

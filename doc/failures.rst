@@ -178,6 +178,49 @@ DAC span too narrow for the reference device's mismatch
    which the calibrated trim still holds inside the window (worst sample
    -2.7% and +3.8%).
 
+Benches
+-------
+
+Overdrive never judged a burst's leading edge
+   The source started at full drive at the first time point, and the peaks
+   were read over the last 20 of 240 cycles. The source now stays off for 4
+   cycles and ramps to full drive over one cycle, and stack stress, driver
+   stress and the well junctions are read over the whole burst. On the
+   extracted core at ff_cold and 3.3 V the driver peaks at 1.994 V in the
+   first 20 cycles against 1.950 V at the settled end, 6 mV under its
+   limit. The stack's peak still rises at the end of the burst (1.576 V in
+   the first 20 cycles, 1.592 V in the last), because g1's mean keeps
+   climbing through the vb_ps loop's 140 ns filter (``signoff sim
+   signoff/glostack.toml overdrive --corner ff_cold,ss_hot --samples 0``).
+
+Stack peaks read low at 64 points a cycle
+   M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so
+   the reading depended on where the time points fell. At ff_cold and 3.3 V
+   the schematic read 1.643 V at 64 points a cycle, 1.689 V at 256 and
+   1.696 V at 512, and the extracted core 1.573 V at 64 and 1.592 V at 256
+   (overdrive at ff_cold and 3.3 V with drive.STEPS_PER_CYCLE set to each
+   value, with and without ``--schematic``).
+   The overdrive bench now reads at 256 points a cycle, which takes three
+   times as long. The stack bench alone stays at 64, where it reads within
+   3 mV of 256 at ff_cold.
+
+Stack bench shorter than the gate networks' settling
+   It ran 120 cycles, fewer than the 140 that the gate networks need at
+   ff_cold, and checked only the output power. It now runs 240 cycles after
+   a start with no RF, checks output power, DC power and the gate means over
+   the last 20 cycles, and reads the peaks over the whole burst. At ff_cold
+   the drawn stack reads 1.544 V both ways (``signoff sim
+   signoff/pa_stack.toml stack --corner ff_cold --samples 0``).
+
+Spur window blind near each harmonic
+   The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins
+   are 40 MHz apart, and it skips the three bins at DC and at each harmonic.
+   A tone reads within 1.4 dB when it lies 60 MHz or more from DC and from
+   every harmonic up to 12 GHz, 6 dB low at 40 MHz, 15 dB low at 20 MHz and
+   24 dB low at 10 MHz, as synthetic tones through the same code show. The
+   vb_ps loop's 4 to 10 MHz sidebands are therefore left to the loop's
+   phase-margin row, and the row states the offsets it covers.
+
 Layout
 ------
 

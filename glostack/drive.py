@@ -9,6 +9,11 @@ from . import deck, raw, rf
 
 PERIOD = 1.0 / deck.FREQ
 STEPS_PER_CYCLE = 64
+# At 64 points a cycle the whole amplifier's peak of M4's Vds, a spike about 10 ps
+# wide at each falling edge of d4, read 19 mV low at ff_cold on the extracted core and
+# 46 mV low on the schematic. 256 points leave about 7 mV on the schematic, so the
+# overdrive bench reads its peaks at 256.
+PEAK_STEPS_PER_CYCLE = 256
 
 # power sweep levels, available from the 50 ohm source
 SWEEP_LEVELS_DBM = [-20, -15, -10] + list(range(-8, 6))
@@ -77,10 +82,11 @@ def stepped_ports(levels_dbm, cycles_per_level, quiet_cycles=0):
     ])
 
 
-def run(conditions, code, levels_dbm, cycles_per_level, name, quiet_cycles=0):
+def run(conditions, code, levels_dbm, cycles_per_level, name, quiet_cycles=0,
+        steps_per_cycle=STEPS_PER_CYCLE):
     """One transient over all levels, after quiet_cycles with no RF; returns the plot."""
     stop = duration(levels_dbm, cycles_per_level, quiet_cycles)
-    step = PERIOD / STEPS_PER_CYCLE
+    step = PERIOD / steps_per_cycle
     nodes = ["rf_src", "rf_in", "rf_out", G1] + list(STACK_GATES) + list(STACK_NODES) \
         + list(DRIVER_NODES) + [node for pair in WELL_JUNCTIONS for node in pair]
     saved = " ".join(f"v({n})" for n in dict.fromkeys(nodes)) + " i(vvdd) i(vvps)"
