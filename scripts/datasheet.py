@@ -558,8 +558,9 @@ def write_margins(out, path, run):
     lines = banner(run)
     lines += [f"Figures from {run}, at 2.4 GHz with the stored code. The harmonics "
               "come from the sweep at its top level, the rest from the overdrive bench "
-              "at +5 dBm available input, peaks over the last 20 of 240 cycles. Margin "
-              "is the limit less the worst corner.", ""]
+              "at +5 dBm available input, peaks over the whole 240-cycle burst from its "
+              "onset and g1's swing over its last 20 cycles. Margin is the limit less "
+              "the worst corner.", ""]
     lines += list_table(["Figure", "Limit"] + list(CORNERS) + ["Margin"], table,
                         widths=[30, 8, 7, 7, 7, 7, 7, 7])
     write(path, lines)
