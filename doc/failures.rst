@@ -193,6 +193,17 @@ Overdrive never judged a burst's leading edge
    climbing through the vb_ps loop's 140 ns filter (``signoff sim
    signoff/glostack.toml overdrive --corner ff_cold,ss_hot --samples 0``).
 
+Trim settling judged on the solver's noise
+   With the follower's well junctions in pa_bias, five of the 20 corner
+   trims at ss_cold read 0.10 to 0.16 LSB against 0.1 (trim_settle). The
+   residue 1.5 us after a code change was a wiggle of 30 to 100 uV on s2,
+   where one LSB is only 0.77 mV, and it came from ngspice's default reltol
+   of 1e-3: at 1e-4 the same die read 0.0057 LSB instead of 0.069, and the
+   die without the junctions 0.0052 instead of 0.047. The trim deck now runs
+   at reltol 1e-4, which doubles its run time (ss_cold without mismatch:
+   0.0083 LSB, same codes and currents, ``signoff sim signoff/glostack.toml
+   trim --corner ss_cold --samples 0``).
+
 Stack peaks read low at 64 points a cycle
    M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so
    the reading depended on where the time points fell. At ff_cold and 3.3 V

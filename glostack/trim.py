@@ -32,6 +32,11 @@ IDLE_US = 5.0
 WINDOW_US = 2.0
 SETTLE_CHECK_US = 1.5
 
+# The settling check reads vb_ps and s2 to 0.1 LSB, about 80 uV at ss_cold. At
+# ngspice's default reltol of 1e-3 the solver's own wiggle reached 0.16 LSB there;
+# 1e-4 leaves about 0.006 LSB and doubles the deck's run time.
+TOLERANCE = ".option reltol=1e-4"
+
 
 @dataclass
 class Search:
@@ -199,7 +204,7 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True):
     searches = timeline(2 if calibrate else 1)
     tester, stop = _tester(searches, itrim_ma, calibrate)
     body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=f"{RAMP_US:g}u"),
-                      deck.rf_ports(), tester])
+                      deck.rf_ports(), tester, TOLERANCE])
     measures = "\n".join(_search_measures(k, s) for k, s in enumerate(searches))
     control = f"""tran 10n {stop + 0.1:g}u 0 50n
 {measures}
