@@ -204,6 +204,17 @@ Trim settling judged on the solver's noise
    0.0083 LSB, same codes and currents, ``signoff sim signoff/glostack.toml
    trim --corner ss_cold --samples 0``).
 
+Slow return to mid-code at ss_cold (*open*)
+   At reltol 1e-4 one corner trim in 20 at ss_cold (sample 14) still reads
+   0.115 LSB against 0.1: its first search ends at code 28, and 1.5 us after
+   the second search steps back to 16, vb_ps and s2 sit 0.11 LSB above
+   their settled values (0.01 LSB at 2 us). The same die with the former
+   target and 42 DAC base units reads 0.107 LSB, so the slow recovery from a
+   12-code step lies in the bias loop, not in the trim's target (``signoff
+   sim signoff/glostack.toml trim --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 20``, the die rerun from its
+   deck).
+
 Stack peaks read low at 64 points a cycle
    M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so
    the reading depended on where the time points fell. At ff_cold and 3.3 V
