@@ -216,7 +216,24 @@ Loop bench broken at the wrong node
 
 First search 6.5% high
    The reference device's 0.3 mA returns on vss_ps and is part of the
-   reading. The first itrim is scaled by 20/21 to match.
+   reading. The first itrim was scaled by 20/21 to match, which aimed the
+   whole reading at 6 mA (see the next entry).
+
+Trim aimed at the sum on vss_ps
+   The trim's target, the Iq rows and the final-test screen all read vss_ps,
+   which also returns the bias's 1:20 reference device. The stack itself then
+   sat near 5.71 mA at tt, and the worst sample of the last run (5.884 mA read
+   at ss_hot) near 5.60 mA, outside 5.64 to 6.36 mA. The figures now read the
+   stack's own current at a 0 V probe between d4 and match_out. The tester,
+   which can only read vss_ps, takes 20/21 of its reading: the first itrim is
+   6 mA / 4 plus half an LSB (1.511 mA), the second is scaled by 6 mA over
+   20/21 of the first reading, and the screen applies to 20/21 of the second.
+   The DAC needs 5% more current for this, which put the ss codes 3 higher,
+   at 25 without mismatch. Its base grew from 42 to 45 units, and the trims
+   find the same codes as before (15, 22 and 7 at tt, ss and ff) with the
+   stack at 6.03 to 6.04 mA after final test (``signoff sim
+   signoff/glostack.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+   --samples 0 --schematic``).
 
 One clock counted twice by the controller
    At ss_cold one trim in 20 raised done a clock early, and the trim bench
@@ -234,6 +251,71 @@ DAC span too narrow for the reference device's mismatch
    LSB is then 1.8% at mid-code and 2.2% at code 3, above the plan's 1.5%,
    which the calibrated trim still holds inside the window (worst sample
    -2.7% and +3.8%).
+
+Benches
+-------
+
+Overdrive never judged a burst's leading edge
+   The source started at full drive at the first time point, and the peaks
+   were read over the last 20 of 240 cycles. The source now stays off for 4
+   cycles and ramps to full drive over one cycle, and stack stress, driver
+   stress and the well junctions are read over the whole burst. On the
+   extracted core at ff_cold and 3.3 V the driver peaks at 1.994 V in the
+   first 20 cycles against 1.950 V at the settled end, 6 mV under its
+   limit. The stack's peak still rises at the end of the burst (1.576 V in
+   the first 20 cycles, 1.592 V in the last), because g1's mean keeps
+   climbing through the vb_ps loop's 140 ns filter (``signoff sim
+   signoff/glostack.toml overdrive --corner ff_cold,ss_hot --samples 0``).
+
+Trim settling judged on the solver's noise
+   With the follower's well junctions in pa_bias, five of the 20 corner
+   trims at ss_cold read 0.10 to 0.16 LSB against 0.1 (trim_settle). The
+   residue 1.5 us after a code change was a wiggle of 30 to 100 uV on s2,
+   where one LSB is only 0.77 mV, and it came from ngspice's default reltol
+   of 1e-3: at 1e-4 the same die read 0.0057 LSB instead of 0.069, and the
+   die without the junctions 0.0052 instead of 0.047. The trim deck now runs
+   at reltol 1e-4, which doubles its run time (ss_cold without mismatch:
+   0.0083 LSB, same codes and currents, ``signoff sim signoff/glostack.toml
+   trim --corner ss_cold --samples 0``).
+
+Slow return to mid-code at ss_cold (*open*)
+   At reltol 1e-4 one corner trim in 20 at ss_cold (sample 14) still reads
+   0.115 LSB against 0.1: its first search ends at code 28, and 1.5 us after
+   the second search steps back to 16, vb_ps and s2 sit 0.11 LSB above
+   their settled values (0.01 LSB at 2 us). The same die with the former
+   target and 42 DAC base units reads 0.107 LSB, so the slow recovery from a
+   12-code step lies in the bias loop, not in the trim's target (``signoff
+   sim signoff/glostack.toml trim --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 20``, the die rerun from its
+   deck).
+
+Stack peaks read low at 64 points a cycle
+   M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so
+   the reading depended on where the time points fell. At ff_cold and 3.3 V
+   the schematic read 1.643 V at 64 points a cycle, 1.689 V at 256 and
+   1.696 V at 512, and the extracted core 1.573 V at 64 and 1.592 V at 256
+   (overdrive at ff_cold and 3.3 V with drive.STEPS_PER_CYCLE set to each
+   value, with and without ``--schematic``).
+   The overdrive bench now reads at 256 points a cycle, which takes three
+   times as long. The stack bench alone stays at 64, where it reads within
+   3 mV of 256 at ff_cold.
+
+Stack bench shorter than the gate networks' settling
+   It ran 120 cycles, fewer than the 140 that the gate networks need at
+   ff_cold, and checked only the output power. It now runs 240 cycles after
+   a start with no RF, checks output power, DC power and the gate means over
+   the last 20 cycles, and reads the peaks over the whole burst. At ff_cold
+   the drawn stack reads 1.544 V both ways (``signoff sim
+   signoff/pa_stack.toml stack --corner ff_cold --samples 0``).
+
+Spur window blind near each harmonic
+   The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins
+   are 40 MHz apart, and it skips the three bins at DC and at each harmonic.
+   A tone reads within 1.4 dB when it lies 60 MHz or more from DC and from
+   every harmonic up to 12 GHz, 6 dB low at 40 MHz, 15 dB low at 20 MHz and
+   24 dB low at 10 MHz, as synthetic tones through the same code show. The
+   vb_ps loop's 4 to 10 MHz sidebands are therefore left to the loop's
+   phase-margin row, and the row states the offsets it covers.
 
 Layout
 ------

@@ -558,8 +558,9 @@ def write_margins(out, path, run):
     lines = banner(run)
     lines += [f"Figures from {run}, at 2.4 GHz with the stored code. The harmonics "
               "come from the sweep at its top level, the rest from the overdrive bench "
-              "at +5 dBm available input, peaks over the last 20 of 240 cycles. Margin "
-              "is the limit less the worst corner.", ""]
+              "at +5 dBm available input, peaks over the whole 240-cycle burst from its "
+              "onset and g1's swing over its last 20 cycles. Margin is the limit less "
+              "the worst corner.", ""]
     lines += list_table(["Figure", "Limit"] + list(CORNERS) + ["Margin"], table,
                         widths=[30, 8, 7, 7, 7, 7, 7, 7])
     write(path, lines)
@@ -567,11 +568,12 @@ def write_margins(out, path, run):
 
 TRIM_STEPS = (
     ("code_first", "Code after the first search"),
-    ("iq_first_ma", "vss_ps current I1 after the first search (mA)"),
-    ("itrim_second_ma", "itrim of the second search, 1.439 mA x 6 mA / I1 (mA)"),
+    ("iq_vssps_first_ma", "vss_ps current I1 after the first search (mA)"),
+    ("itrim_second_ma", "itrim of the second search, 1.511 mA x 6 mA / (20/21 x I1) (mA)"),
     ("code", "Code after the second search"),
-    ("iq_test_ma", "vss_ps current I2 after the second search (mA)"),
-    ("stored", "Stored (1: done, no err, I2 within 6 mA ±3.5%)"),
+    ("iq_vssps_test_ma", "vss_ps current I2 after the second search (mA)"),
+    ("stored", "Stored (1: done, no err, 20/21 x I2 within 6 mA ±3.5%)"),
+    ("iq_test_ma", "The stack's own current after the second search (mA)"),
 )
 
 
