@@ -239,21 +239,23 @@ Tester pins
    * - en
      - Driven high
    * - itrim
-     - Current sink, 1.439 mA in the first search
+     - Current sink, 1.511 mA in the first search
    * - clk, rst_n, start, load
      - trim_sar's inputs
    * - done, err, dac[4:0]
      - Read after each search
 
-The first itrim is the bottom device's share of 6 mA (20/21, because the
-reference device returns 0.3 mA on vss_ps too) over the replica ratio of 4,
-plus half an LSB: 6 mA x 20/21 / 4 x 1.0075 = 1.439 mA. The itrim pin feeds
-the replica's drain (rep_d) through a long-channel pfet mirror from vdd, so
-rep_d never rises above vdd. While the sink draws 1.39 to 1.46 mA the pin
-sits at 0.59 to 0.64 V. These two ranges come from ngspice reruns of three
-final-test trim decks of the run of .ci/run on a clean clone of commit
-fff5517 (2026-12-22), the tt, ss and ff dies without mismatch, with v(itrim)
-written. The testbench's sink keeps its full current down to 0.2 V at the
+The trim aims the four stacked devices' own current at 6 mA. The first
+itrim is 6 mA over the replica ratio of 4, plus half an LSB: 6 mA / 4 x
+1.0075 = 1.511 mA. The tester reads vss_ps, which also returns the bias's
+1:20 reference device (about 0.3 mA), so it takes the stack's current as
+20/21 of its reading. In the trim bench's 100 dies that estimate stayed within
+0.41% of the stack's own current. The itrim pin feeds the replica's drain
+(rep_d) through a long-channel pfet mirror from vdd, so rep_d never rises
+above vdd. The pin voltage under the sink was last read (0.59 to 0.64 V for
+1.39 to 1.46 mA) from reruns of three final-test trim decks of the run of
+.ci/run on a clean clone of commit fff5517 (2026-12-22) with v(itrim)
+written, before the first itrim rose to 1.511 mA, and was not read again. The testbench's sink keeps its full current down to 0.2 V at the
 pin. When sense_en falls at done the pin is open, so the sink must tolerate
 an open pin until it is released (0.5 us later in the testbench).
 
@@ -271,7 +273,7 @@ Steps
    * - 2
      - Wait 10 us for the bias to start (the start-up row's limit).
    * - 3
-     - Sink itrim1 = 1.439 mA. Hold start high for one clock.
+     - Sink itrim1 = 1.511 mA. Hold start high for one clock.
    * - 4
      - done rises 20 clocks after the edge that sampled start. trim_sar
        holds sense_en high meanwhile and decides one bit every four clocks,
@@ -280,13 +282,14 @@ Steps
      - Release itrim within 0.5 us of done. Read done and err, and read the
        vss_ps current I1 between 3 and 5 us after done.
    * - 6
-     - Sink itrim2 = itrim1 x 6 mA / I1 and pulse start again.
+     - Sink itrim2 = itrim1 x 6 mA / (20/21 x I1) and pulse start again.
    * - 7
      - After done, release itrim, read done and err, and read the vss_ps
        current I2 between 3 and 5 us after done.
    * - 8
      - Accept the part when both searches raised done, neither raised err,
-       and I2 lies within 6 mA ±3.5% (5.79 to 6.21 mA). Store the code of
+       and 20/21 of I2 lies within 6 mA ±3.5% (I2 from 6.08 to 6.52 mA).
+       Store the code of
        the second search (dac[4:0]). Reject it otherwise.
 
 err rises when a search ends on code 0 or 31. Such a result is never

@@ -105,7 +105,7 @@ Swing window at g1 cannot close over the corners (*open*)
    rebuilt output network and the 155 ohm feed, g1 peaks at 0.45 to 0.46 V
    at ss_hot and 0.72 to 0.75 V at ff_cold (overdrive). The stack's peak at
    ff_cold and 3.3 V, which the 0.6 V bound was set to protect, stays at
-   1.6 V against the 2.0 V row, so the ff end is listed rather than mended.
+   1.71 V against the 2.0 V row, so the ff end is listed rather than mended.
 
 Whole-amplifier K of -1.2 at 3.0 GHz
    match_out's vps decoupling returned on vss, the driver's ground bond. It

@@ -137,7 +137,7 @@ loop (falls with temperature) and the source-resistor current of a 1:8
 weak-inversion pair (rises with it). At about equal shares their sum stays
 within 0.5% from -40 to 85 C at tt, ss and ff. The master and every DAC unit
 are 16/0.15 pfets at the same 0.22 V of Vsd under 0.5 um cascodes, so the DAC
-output follows neither vdd nor its own output voltage. The DAC is 42 base
+output follows neither vdd nor its own output voltage. The DAC is 45 base
 units plus binary bits of 16 to 1 units, switched at the cascode gates.
 
 The DAC feeds a reference device, a 1:20 copy of the bottom stack device in
@@ -145,8 +145,8 @@ its finger geometry with its source on vss_ps. A single-stage amplifier drives
 vb_ps (and with it g1 and the replica gate) until the reference device's drain
 sits at s2 low-pass filtered over 140 ns. The loop only ever sees the DC
 voltage of s2, never the stack's current, and its dominant pole is the 20 pF
-on vb_ps inside pa_stack. The reference device's 0.3 mA returns on vss_ps and
-is part of the trimmed 6 mA.
+on vb_ps inside pa_stack. The reference device's 0.3 mA returns on vss_ps
+beside the stack's 6 mA, and is no part of the trimmed current.
 
 ## Trim
 
@@ -154,15 +154,18 @@ At final test both supplies are at nominal and the part is at 25 C. The
 tester asserts en, waits 10 us for the bias to start (the start-up row's
 limit), and runs two searches with no RF input:
 
-1. It sinks itrim = 6 mA x 20/21 / 4 plus half an LSB (1.439 mA) and pulses
-   start. After done it releases itrim and reads the vss_ps current I1.
-2. It sinks itrim x 6 mA / I1, pulses start again, and reads I2 after done.
+1. It sinks itrim = 6 mA / 4 plus half an LSB (1.511 mA) and pulses start.
+   After done it releases itrim and reads the vss_ps current I1.
+2. It sinks itrim x 6 mA / (20/21 x I1), pulses start again, and reads I2
+   after done.
 
 trim_sar tries each bit from the MSB down, four clocks of the 1 MHz trim clock
 per bit, and keeps a bit while the comparator reports the replica too weak. It
 raises done 20 clocks after the edge that sampled start, and err when a search ends on code 0 or 31. The
 tester stores the second code only when both searches raised done and neither
-raised err, and I2 lies within 6 mA ±3.5%. The second search cancels every
+raised err, and 20/21 of I2 lies within 6 mA ±3.5%. vss_ps also returns the
+bias's 1:20 reference device, so the tester takes 20/21 of its reading as the
+stack's own current, which the Iq row and the trim's target mean. The second search cancels every
 error that scales the replica's reading against the stack: the replica's
 threshold mismatch, the itrim mirror, the comparator's offset and the
 reference device's share of vss_ps. In mission mode the host writes the code
