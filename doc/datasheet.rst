@@ -166,8 +166,11 @@ S-parameters
 Harmonics, stress and well junctions
 ------------------------------------
 
-No harmonic filter or trap is fitted at the output, so the radio's own
-filter must take the harmonics. The stress figures are the largest of Vds,
+match_out terminates d4's second harmonic in a series trap near 5 GHz and
+reaches 50 ohm through a low-pass L-section. H2 and H3 at full drive are in
+the table below. They meet the -25 dBc aimed for at the slow corners but not
+at the fast ones, where the stack is driven into a square wave, so the
+radio's own filter must take the rest. The stress figures are the largest of Vds,
 Vgd and Vgs of any stacked device, and of the driver, at vps 3.3 V and full
 drive. A deep n-well junction that is forward biased at full drive would
 show as a positive well figure.
@@ -187,13 +190,15 @@ the rows.
 Production trim
 ---------------
 
-The trim sets the power stage's quiescent current to 6 mA on vss_ps. The
-tester runs two searches. The first finds a code with the replica against a
+The trim sets the four stacked devices' own quiescent current to 6 mA. The
+tester reads it on vss_ps, as 20/21 of the reading with the replica off,
+because vss_ps also returns the bias's 1:20 reference device. The tester runs
+two searches. The first finds a code with the replica against a
 fixed itrim. The second repeats the search with itrim scaled by the current
 that the first code gave, which cancels every error that scales the
 replica's reading against the stack (the replica's threshold mismatch, the
 itrim mirror, the comparator's offset and the reference device's share of
-vss_ps).
+vss_ps, up to the spread of its 1:20 ratio).
 
 Conditions
 ~~~~~~~~~~

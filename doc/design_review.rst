@@ -451,7 +451,9 @@ cases quote the CI run of commit bde5268.
        of 240 cycles, so a burst's leading edge was never judged. It added
        13 mV on the stack and 23 mV on the driver at ff_cold.
      - The overdrive input starts with no RF and its peaks are read over the
-       whole burst from the RF onset. Spurs stay on the settled end.
+       whole burst from the RF onset, at 256 points a cycle, because the top
+       device's Vds peaks in a spike about 10 ps wide that 64 points read
+       19 mV low. Spurs stay on the settled end.
      - Rows stress, driver_stress and well_forward.
    * - 26
      - minor

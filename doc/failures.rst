@@ -279,15 +279,29 @@ Trim settling judged on the solver's noise
    trim --corner ss_cold --samples 0``).
 
 Slow return to mid-code at ss_cold (*open*)
-   At reltol 1e-4 one corner trim in 20 at ss_cold (sample 14) still reads
-   0.115 LSB against 0.1: its first search ends at code 28, and 1.5 us after
-   the second search steps back to 16, vb_ps and s2 sit 0.11 LSB above
-   their settled values (0.01 LSB at 2 us). The same die with the former
-   target and 42 DAC base units reads 0.107 LSB, so the slow recovery from a
-   12-code step lies in the bias loop, not in the trim's target (``signoff
-   sim signoff/glostack.toml trim --corner
-   tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 20``, the die rerun from its
-   deck).
+   At reltol 1e-4 one corner trim in 20 at ss_cold still read 0.115 LSB
+   against 0.1: its first search ended at code 28, and 1.5 us after the
+   second search stepped back to 16, vb_ps and s2 sat 0.11 LSB above their
+   settled values (0.01 LSB at 2 us). The same die with the former target and
+   42 DAC base units read 0.107 LSB, so the slow recovery from a 12-code step
+   lies in the bias loop, not in the trim's target (``signoff sim
+   signoff/glostack.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+   --samples 20``, the die rerun from its deck). The rebuilt output network
+   and the redrawn gate networks add kit devices, so the same seed now draws
+   other dies: on the merged design 3 of 20 samples at ss_cold miss, sample
+   14 at 0.24 LSB after the same kind of step and sample 6 at 1 LSB, where
+   cmp is still moving 1.5 us after a trial code that sits within the
+   comparator's resolution (``signoff sim signoff/glostack.toml trim --corner
+   ss_cold --samples 20``). No change to the loop was tried yet.
+
+Trim at the corner ends on code 31 (*open*)
+   In the same run the trim at ss_cold's own conditions of sample 14 ended on
+   code 31 with err high (row trim_rail_corner). Aiming the first itrim at
+   the stack's own 6 mA instead of the vss_ps sum raised every code by about
+   3, and 3 more base units brought the 25 C codes back, but the corner
+   trims now reach from code 1 (ff) to 31 (ss_cold), with no spare code at
+   either end. A wider span needs a larger LSB, which the quantisation share
+   of the Iq budget must then absorb. No change to the span was tried yet.
 
 Stack peaks read low at 64 points a cycle
    M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so
@@ -495,6 +509,17 @@ Gain short at the fast, hot, low-supply crossing
 
 Model
 -----
+
+The g1 shunt fault no longer moved the model's gain
+   The planted fault that draws the 0.29 pF g1 shunt at 30 by 30 um took the
+   model's fitted gain to 12.92 dB at ss_hot with the old output network. With
+   the rebuilt match_out and the retuned driver it falls only to 15.04 dB
+   there (the fault run of .ci/run), so stability and gain now ride through
+   it. It stays as a listed miss, and a second circuit fault that a designer
+   could make, the interstage feed coil typed 33n for 3.3n, takes the fitted
+   gain to 13.2 dB at ss_hot and ff_hot (model bench with the patch applied).
+   Halving the driver (15.5 dB) and dropping two of the g1 divider's three
+   series MIMs (20.5 dB at ss_hot) were tried first and moved it too little.
 
 Fitted gain 6.7 dB below the transistors' at tt
    The power sweep starts at -20 dBm, where the stage already expands, so a

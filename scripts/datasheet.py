@@ -537,6 +537,12 @@ def figure_table(out, bench, names, suffix=""):
 MARGINS = (
     ("sweep", "", "h2_dbc", "H2 at +5 dBm available input (dBc)", None),
     ("sweep", "", "h3_dbc", "H3 at +5 dBm available input (dBc)", None),
+    ("sweep", "", "loss_db", "Output network's loss at Psat (dB)", None),
+    ("sweep", "", "share1", "Device 1's share of d4's swing at +5 dBm", None),
+    ("sweep", "", "share2", "Device 2's share of d4's swing at +5 dBm", None),
+    ("sweep", "", "share3", "Device 3's share of d4's swing at +5 dBm", None),
+    ("sweep", "", "share4", "Device 4's share of d4's swing at +5 dBm", None),
+    ("sweep", "", "vds1_v", "Device 1's DC Vds at the operating point (V)", None),
     ("overdrive", "", "spur_dbc", "Largest non-harmonic output tone (dBc)", -40.0),
     ("overdrive", "", "well_fwd_v", "Largest deep n-well junction forward bias (V)", 0.3),
     ("overdrive", "_vps_3.3", "vstress_v", "Peak stress of a stacked device, vps 3.3 V (V)", 2.0),
@@ -557,7 +563,9 @@ def write_margins(out, path, run):
         table.append([label, limit_cell] + cells + [margin])
     lines = banner(run)
     lines += [f"Figures from {run}, at 2.4 GHz with the stored code. The harmonics "
-              "come from the sweep at its top level, the rest from the overdrive bench "
+              "come from the sweep at its top level, with the output network's loss at Psat, "
+              "each stacked device's share of d4's fundamental swing and the bottom "
+              "device's DC Vds, the rest from the overdrive bench "
               "at +5 dBm available input, peaks over the whole 240-cycle burst from its "
               "onset and g1's swing over its last 20 cycles. Margin is the limit less "
               "the worst corner.", ""]
