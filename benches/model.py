@@ -12,10 +12,10 @@ LEVELS_DBM = drive.SWEEP_LEVELS_DBM
 
 def op1db(readings, what):
     p_out_dbm = [float(rf.dbm(w.p_out)) for w in readings]
-    gain_ss, point = rf.compression(LEVELS_DBM, p_out_dbm)
+    gain_low, point = rf.compression(LEVELS_DBM, p_out_dbm)
     if point is None:
-        raise rf.MeasureError(f"the gain of the {what} never fell 1 dB below its small-signal value")
-    return gain_ss, point
+        raise rf.MeasureError(f"the gain of the {what} never fell 1 dB below its low-level value")
+    return gain_low, point
 
 
 def body(conditions):
@@ -52,8 +52,8 @@ def body(conditions):
         bench.figure(name, value)
     bench.figure("op1db_dbm", op1db_t)
     bench.figure("model_op1db_dbm", op1db_m)
-    bench.figure("gain_ss_db", gain_t)
-    bench.figure("model_gain_ss_db", gain_m)
+    bench.figure("gain_low_db", gain_t)
+    bench.figure("model_gain_low_db", gain_m)
     bench.figure("psat_dbm", psat_t)
     bench.figure("model_psat_dbm", psat_m)
     bench.figure("pae_sat_pct", transistors[sat].pae)

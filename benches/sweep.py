@@ -24,7 +24,9 @@ def body(conditions):
     h2_dbc, h3_dbc = drive.harmonics(plot, full, drive.SWEEP_WINDOW)
 
     p_out_dbm = [float(rf.dbm(w.p_out)) for w in readings]
-    gain_ss, op1db = rf.compression(LEVELS_DBM, p_out_dbm)
+    # The stage already expands at -20 dBm, so the gain over the three lowest levels
+    # (gain_low_db) reads above S21, and op1db is taken against it.
+    gain_low, op1db = rf.compression(LEVELS_DBM, p_out_dbm)
     sat = max(range(len(readings)), key=lambda k: readings[k].p_out)
 
     # match_out's loss at Psat, over the same window as the output power
@@ -39,9 +41,9 @@ def body(conditions):
     bench.figure("psat_dbm", p_out_dbm[sat])
     bench.figure("pae_sat_pct", readings[sat].pae)
     bench.figure("pdc_sat_mw", readings[sat].p_dc * 1e3)
-    bench.figure("gain_ss_db", gain_ss)
+    bench.figure("gain_low_db", gain_low)
     if op1db is None:
-        print("op1db: the gain never fell 1 dB below its small-signal value",
+        print("op1db: the gain never fell 1 dB below its low-level value",
               file=sys.stderr)
     else:
         bench.figure("op1db_dbm", op1db)

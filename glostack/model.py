@@ -179,9 +179,12 @@ def _fit_curve(peaks, target_v):
     log_onset = math.log10(EXPANSION_ABOVE_LOWEST * peaks[0])
     lower = [gain_db - 20.0, 0.0, log_onset, log_limit - 1.0, 1.0]
     upper = [gain_db + 20.0, 12.0, log_onset + 1.5, log_limit + 1.0, 50.0]
+    # Expansion and clip sharpness trade against each other. From the smaller starts
+    # alone the ss_cold fit stopped on both bounds (12 dB of expansion, a hard clip),
+    # 0.002 dB rms worse than the interior fit (8.2 dB) that the larger starts reach.
     best = None
-    for expansion_db in (0.0, 2.0, 4.0):
-        for sharpness in (1.5, 3.0, 6.0):
+    for expansion_db in (0.0, 2.0, 4.0, 8.0):
+        for sharpness in (1.5, 3.0, 6.0, 20.0):
             start = [gain_db, expansion_db, log_onset + 0.1, log_limit, sharpness]
             result = optimize.least_squares(residual, start, bounds=(lower, upper),
                                             x_scale=[1.0, 1.0, 0.1, 0.1, 1.0])

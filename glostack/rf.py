@@ -109,7 +109,7 @@ def compression(p_in_dbm, p_out_dbm, small_signal_points=3):
     The gain reference is the mean gain of the lowest input steps. The
     compression point is interpolated where the gain first falls 1 dB below
     it, after the largest gain (a class-AB stage expands before it
-    compresses). Returns (gain_ss_db, op1db_dbm or None).
+    compresses). Returns (the low-level gain in dB, op1db_dbm or None).
     """
     p_in = np.asarray(p_in_dbm, dtype=float)
     p_out = np.asarray(p_out_dbm, dtype=float)

@@ -3,7 +3,7 @@
 .subckt match_in rf_in gd vb_drv vss
 
 * DC block and series coil
-* 3.1 pF: DC block, 13 ohm at 2.4 GHz
+* about 3.18 pF: DC block, 21 ohm at 2.4 GHz
 XCB1 rf_in nb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCB2 rf_in nb sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * 3 nH, Q of 10: with the block, tunes out the gate and Miller capacitance

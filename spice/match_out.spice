@@ -8,9 +8,12 @@
 * which is why no other shunt capacitor sits at d4.
 lchoke vps nchoke 4.5n
 rchoke nchoke d4 6.786
-* 20 pF beside the choke's cold end: its RF current returns here to the stack's
-* ground instead of through the damped decoupling below
-XCRET vps vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+* 40 pF beside the choke's cold end: its RF current returns here to the stack's
+* ground instead of through the damped decoupling below. With 20 pF about half of
+* it still went through the damping, and the network lost 0.61 dB at Psat at tt
+* against 0.54 dB now.
+XCRET1 vps vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
+XCRET2 vps vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
 * second-harmonic trap
 * 4 nH and 0.255 pF, about 5.0 GHz at typical. The MIM corners move it from 4.7 GHz
@@ -31,7 +34,7 @@ XCB nseriesc rf_out sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 XCSH rf_out vss sky130_fd_pr__cap_mim_m3_1 w=14.72 l=14.72
 
 * damped vps decoupling
-* 60 pF behind about 6 ohm damps the 1 nH supply bond against the 20 pF return
+* 60 pF behind about 6 ohm damps the 1 nH supply bond against the return
 * capacitor. 40 pF behind 8 ohm left K at 1.15 near 0.8 GHz at ff_cold.
 XRD1 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRD2 vps nd vss sky130_fd_pr__res_high_po w=5.73 l=0.51
