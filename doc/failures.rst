@@ -160,6 +160,17 @@ Harmonics short of -25 dBc at full drive (*open*)
    0.20 to 0.29 and 0.28 V at ff_cold (overdrive), against the 0.3 V row. The
    traps were not taken.
 
+Half the choke's RF current through the supply damping
+   With a 20 pF return beside the choke, the vps node still looked like
+   1.68 - j2.72 ohm at 2.4 GHz through the damped decoupling, so about half
+   of the choke's RF current returned through the 6 ohm damping, and the
+   output network lost 0.61 dB at Psat at tt, ff_cold and ff_hot against the
+   0.6 dB aimed for. The return is now 40 pF (two MIMs): the loss at tt is
+   0.54 dB, Psat 17.53 dBm against 17.49 dBm and PAE 36.7% against 36.1%
+   (sweep at tt). K holds at 1.35 at ff_cold and 1.39 at ss_cold (sparam),
+   and the planted one-strip damping fault still takes K to -1.6 near
+   0.79 GHz. The cost is 20 pF more MIM area outside the drawn core.
+
 Bias and trim
 -------------
 
@@ -529,6 +540,17 @@ Fitted gain 6.7 dB below the transistors' at tt
    0.02 dB rms (model bench at tt). The onset is now x^4/(x^4 + v^4), and its
    midpoint is held at or above 1.5 times the lowest level's input peak, which
    gives 20.4 dB at tt. The Behavioural model page explains the choice.
+
+Expansion on its bound at ss_cold
+   At ss_cold the fit ended with 12 dB of expansion and a sharpness of 50,
+   both on their bounds, while its output power met the transistors' within
+   0.014 dB rms. Expansion and clip sharpness trade against each other, and
+   from the nine starts the search stopped on the bounds. A refit of the same
+   sweep (model bench at ss_cold, its sweep.raw refitted in Python) with
+   starts at 8 dB of expansion and a sharpness of 20 added found an interior
+   fit at 8.2 dB and 2.3, 0.012 dB rms, op1db error 0.03 dB against 0.05 dB.
+   The fit now starts from the sixteen points, which leaves the other four
+   corners' parameters unchanged.
 
 Stage current with no drive near zero
    Fitted on the sweep alone, iq_vps came out at 0 to 2.2 mA against the

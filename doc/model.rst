@@ -113,6 +113,11 @@ Two choices need explaining:
   the input peak of the lowest level, and the fit lands there at most corners.
   gain_db then reads 0.1 to 0.6 dB above the small-signal gain that the
   sparam bench measured in the README's results.
+* Expansion and the clip's sharpness trade against each other. At ss_cold the
+  fit once stopped with both on their bounds (12 dB and a hard clip) at
+  nearly the same error as an interior fit at 8.2 dB, so the search starts
+  from sixteen points, up to 8 dB of expansion and a sharpness of 20, and
+  takes the best.
 * The rail currents with no drive are the transistors' own, read at the
   transient's first point (its operating point), and only the rise is
   fitted. The stage's current stays flat in saturation while the model's
