@@ -37,6 +37,11 @@ SETTLE_CHECK_US = 1.5
 # 1e-4 leaves about 0.006 LSB and doubles the deck's run time.
 TOLERANCE = ".option reltol=1e-4"
 
+# The RF benches take only the stored code from their final-test trim, which the
+# default reltol finds in about half the time. It gave the 1e-4 deck's codes at
+# every corner and over mismatch samples.
+CODE_TOLERANCE = ".option reltol=1e-3"
+
 
 @dataclass
 class Search:
@@ -195,7 +200,7 @@ def _code(log, index):
     return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > 0.9)
 
 
-def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True):
+def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, tolerance=TOLERANCE):
     """Power up, wait, then one search (calibrate False) or the tester's two."""
     if not COSIM.exists():
         raise deck.SimError(f"{COSIM} is missing: run 'make rtl' first")
@@ -204,7 +209,7 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True):
     searches = timeline(2 if calibrate else 1)
     tester, stop = _tester(searches, itrim_ma, calibrate)
     body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=f"{RAMP_US:g}u"),
-                      deck.rf_ports(), tester, TOLERANCE])
+                      deck.rf_ports(), tester, tolerance])
     measures = "\n".join(_search_measures(k, s) for k, s in enumerate(searches))
     control = f"""tran 10n {stop + 0.1:g}u 0 50n
 {measures}
@@ -307,7 +312,8 @@ def final_test_code(conditions):
     Raises when the tester would store no code: a search that did not finish
     or ended on a rail, or 20/21 of the vss_ps reading outside the screen.
     """
-    result = run_trim(conditions.at_final_test(), name="final_test_trim")
+    result = run_trim(conditions.at_final_test(), name="final_test_trim",
+                      tolerance=CODE_TOLERANCE)
     if not result.stored:
         raise deck.SimError(f"final-test trim not stored: done {result.done}, "
                             f"err {result.err}, code {result.code}, "
