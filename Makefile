@@ -38,11 +38,36 @@ sim: venv rtl model extract
 test: venv
 	$(RUN) python3 -m pytest -q tests
 
+# The drawn stack's run is short. It runs beside the whole amplifier's at the
+# lowest priority, so it takes the cores that the latter leaves idle while its
+# faults run.
+# signoff splits -j evenly among a run's five faults, and the two model faults
+# simulate five corners each: one core a fault runs them one after another. So
+# the whole amplifier gets at least 10, two cores a fault. Two ngspice runs on
+# one core took 20% more CPU time, so 10 runs on 8 cores cost the rows about 5%.
+LONG_CONFIG  := signoff/glostack.toml
+SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
+LONG_JOBS    := $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
+
 signoff: venv rtl model extract
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(RUN) signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@( for config in $(SIDE_CONFIGS); do \
+		log=build/signoff/$$(basename $$config .toml).log; \
+		start=$$(date +%s); \
+		$(RUN) nice -n 19 signoff run $$config > $$log 2>&1; status=$$?; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s at low priority" >> $$log; \
+		[ $$status -eq 0 ] || exit 1; \
+	done ) & side=$$!; \
+	echo "== signoff run $(LONG_CONFIG) -j $(LONG_JOBS)"; \
+	start=$$(date +%s); \
+	$(RUN) signoff run $(LONG_CONFIG) -j $(LONG_JOBS); long=$$?; \
+	echo "== $(LONG_CONFIG) took $$(( $$(date +%s) - start )) s"; \
+	wait $$side; others=$$?; \
+	for config in $(SIDE_CONFIGS); do \
+		echo "== signoff run $$config, beside it"; \
+		cat build/signoff/$$(basename $$config .toml).log 2>/dev/null; \
+	done; \
+	[ $$long -eq 0 ] && [ $$others -eq 0 ]
 
 check: test signoff
 
