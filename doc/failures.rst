@@ -322,6 +322,20 @@ Stack bench shorter than the gate networks' settling
    the drawn stack reads 1.544 V both ways (``signoff sim
    signoff/pa_stack.toml stack --corner ff_cold --samples 0``).
 
+KLU aborts the open-itrim trim
+   To shorten the run, every deck was tried with ``.option klu`` in place of
+   ngspice's default Sparse 1.3 solver. At tt the final-test trim took 18.0 s
+   against 20.7 s and the sweep's transient 51 s against 62 s. The trim,
+   sweep, sparam, overdrive and loop figures stayed the same to five digits
+   but for settle_lsb (0.0013107 against 0.0013042) and start_margin_us
+   (6.7124 against 6.712 us). The trim with itrim open,
+   however, stopped at 0.1 ns with "timestep too small" on rf_in, and the
+   startup bench's settle_us moved from 3.53 to 2.22 us (en low for 2 us and
+   high again) and its en case from 2.09 to 2.16 us (``signoff sim
+   signoff/glostack.toml sparam sweep overdrive loop startup trim_open trim
+   --corner tt --samples 0``, with and without the option). Every deck stays
+   on Sparse 1.3.
+
 Spur window blind near each harmonic
    The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins
    are 40 MHz apart, and it skips the three bins at DC and at each harmonic.
