@@ -97,7 +97,7 @@ The four planted faults were caught in the same run:
 ## Commands
 
     make sim      # trim and power sweep at typical: Psat, PAE, gain, OP1dB and Iq
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make check    # pytest, then signoff run on both configurations in signoff/ side by side
     make drift    # held-code current against temperature, vdd and vps, into doc/drift.rst
     make layout   # draw pa_stack into build/layout/pa_stack.gds (make layout-png redraws its picture)
     make extract  # extract it and merge its fingers for the whole amplifier's benches
@@ -116,6 +116,12 @@ open, which must end with err high (err 1 at tt in the run above).
 The project needs `signoff`, the sign-off command installed on this machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 pending rows remain, a clean run ends in SIGNOFF OPEN.
+
+On this machine (8 cores) the whole `.ci/run` on a clean clone of commit
+_______ took __ min __ s: the build and pytest __ s, `signoff run
+signoff/glostack.toml -j 10` __ min __ s (its rows ___ s, its faults ___ s),
+and `nice -n 19 signoff run signoff/pa_stack.toml`, beside it, __ min __ s.
+Run time below gives the single benches' times.
 
 ## Ports
 
@@ -301,17 +307,52 @@ the bench prints no figure.
 
 ## Run time
 
-On this machine (8 cores) the whole `.ci/run` on a clean clone took 14 min
-53 s. In signoff/glostack.toml the rows took 518 s (with 100 mismatch trims,
-each with two searches, the model's transistor sweep and fit at five corners,
-and the controller's flow) and its three faults 232 s. signoff/pa_stack.toml
-took about 2 min in all. One trim at typical
-(`signoff sim signoff/glostack.toml trim --corner tt --samples 0`) takes
-about 14 s, one model bench 75 to 90 s, and the flow bench 1 min 13 s on two
-threads. The extracted stack is simulated with its fingers merged; finger by
-finger, one sweep took 11 minutes. The sweep runs 952 RF cycles (17 levels of
-56), above the plan's 400, because the stack's gate networks need about 40
-cycles at ss to follow a 1 dB step; overdrive runs 240.
+`make check` runs pytest, then `signoff run signoff/glostack.toml -j 10` and,
+beside it at the lowest priority (`nice -n 19`), `signoff run
+signoff/pa_stack.toml`. signoff runs a configuration's rows first, every bench
+at every corner and sample side by side, and its planted faults after them,
+each on a fifth of -j. The whole amplifier's two faults on model_gain run the
+model bench at five corners each, so -j 10 gives every fault two cores, and
+the drawn stack's run takes the cores that stay idle meanwhile. `make check`
+prints how long each configuration took, and `python3 scripts/run_times.py
+build/signoff/glostack build/signoff/pa_stack` gives the seconds of each check
+and the bench-seconds of each bench, for the rows and for each fault.
+
+Single runs at one corner took the times below (`signoff sim
+signoff/glostack.toml BENCH --corner CORNER --samples 0`, one or two runs at a
+time while other simulations shared the machine, so to about 10%).
+
+| Bench | Corner | Seconds | Decks (s) |
+|---|---|---|---|
+| trim | tt | 22 | final-test trim 22, which is also the corner's |
+| trim | ss_cold | 61 | final-test trim 26, held code 2, corner trim 33 |
+| sparam | tt | 12 | final-test trim 11, S-parameters 1 |
+| loop | tt | 14 | final-test trim 13, loop 1 |
+| sweep | tt | 68 | final-test trim 12, transient 56 |
+| overdrive | tt, at vps 3.0 and 3.3 V | 73, 66 | final-test trim 14 and 11, transient 59 and 54 |
+| model | tt | 81 | final-test trim 14, transistor sweep 63, model 1 |
+| startup | tt | 8 | three decks |
+| trim_open | tt | 12 | one search |
+| flow | none | 72 | the OpenROAD flow on two threads |
+| stack (signoff/pa_stack.toml) | ff_cold at vps 3.3 V | 142 | one transient, finger by finger |
+
+`signoff run signoff/pa_stack.toml --only drc,lvs` took 16 s, pytest 8 s, and
+the build 25 s, 18 s of it for the virtual environment from pip's cache.
+
+The trim bench's decks run at reltol 1e-4 for the settling check. The RF
+benches take only the stored code from their final-test trim, and run it at
+ngspice's default of 1e-3, in 12.9 s against 24.5 s on average. On 65 dies the
+two tolerances gave the same first and stored codes and the same currents to
+five digits: at all five corners without mismatch, and over 20 mismatch
+samples at tt, ss_hot and ff_cold, whose final-test conditions are also
+ss_cold's and ff_hot's. A diagnosis bench ran both trims of each die, through
+`signoff sim` with those rows.
+
+The extracted stack is simulated with its fingers merged in the whole
+amplifier's benches; finger by finger, one sweep took 11 minutes. The sweep
+runs 952 RF cycles (17 levels of 56), above the plan's 400, because the
+stack's gate networks need about 40 cycles at ss to follow a 1 dB step;
+overdrive runs 240.
 
 ## Documents
 
