@@ -41,13 +41,15 @@ test: venv
 # The drawn stack's run is short. It runs beside the whole amplifier's at the
 # lowest priority, so it takes the cores that the latter leaves idle while its
 # faults run.
-# signoff splits -j evenly among a run's five faults, and the two model faults
-# simulate five corners each: one core a fault runs them one after another. So
-# the whole amplifier gets at least 10, two cores a fault. Two ngspice runs on
-# one core took 20% more CPU time, so 10 runs on 8 cores cost the rows about 5%.
+# signoff splits -j evenly among a run's faults, and the two model faults
+# simulate five corners each: at one core a fault they run them one after
+# another. So the whole amplifier gets two cores a fault, 10 for its five. Two
+# ngspice runs on one core took 20% more CPU time, so 10 runs on 8 cores cost
+# the rows about 5%.
 LONG_CONFIG  := signoff/glostack.toml
 SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
-LONG_JOBS    := $(shell n=$$(nproc); echo $$(( n > 10 ? n : 10 )))
+LONG_FAULTS  := $(shell grep -c '^\[\[fault\]\]' $(LONG_CONFIG))
+LONG_JOBS    := $(shell n=$$(nproc); f=$$(( 2 * $(LONG_FAULTS) )); echo $$(( n > f ? n : f )))
 
 signoff: venv rtl model extract
 	@mkdir -p build/signoff
