@@ -309,7 +309,8 @@ the bench prints no figure.
 
 `make check` runs pytest, then `signoff run signoff/glostack.toml -j 10` and,
 beside it at the lowest priority (`nice -n 19`), `signoff run
-signoff/pa_stack.toml`. signoff runs a configuration's rows first, every bench
+signoff/pa_stack.toml`. `.ci/run` calls it as `make -j 4 check`, so the build
+steps run side by side and pytest runs beside the sign-off. signoff runs a configuration's rows first, every bench
 at every corner and sample side by side, and its planted faults after them,
 each on a fifth of -j. The whole amplifier's two faults on model_gain run the
 model bench at five corners each, so -j 10 gives every fault two cores, and
