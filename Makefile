@@ -44,7 +44,7 @@ test: venv
 # signoff splits -j evenly among a run's faults, and the two model faults
 # simulate five corners each: at one core a fault they run them one after
 # another. So the whole amplifier gets two cores a fault, 10 for its five. Two
-# ngspice runs on one core took 20% more CPU time, so 10 runs on 8 cores cost
+# ngspice runs on one core took about 20% more CPU time, so 10 runs on 8 cores cost
 # the rows about 5%.
 LONG_CONFIG  := signoff/glostack.toml
 SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
