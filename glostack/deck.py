@@ -70,15 +70,25 @@ class Conditions:
         return text
 
 
-def supplies(vdd, vps, ramp="1u", en="vdd"):
+def supplies(vdd, vps, ramp="1u", en="vdd", vdd_start=None, vps_start=None):
     """Supplies and grounds through their bond wires, with current probes.
 
     i(vvdd) and i(vvps) are the rail currents (negative into the chip), and
     i(vmps) the current returning through vss_ps. en follows vdd through
-    1 kohm unless another source is given.
+    1 kohm unless another source is given. A ramped rail can start late
+    (vdd_start, vps_start in us), which gives either power-up order.
     """
-    vdd_wave = f"pwl(0 0 {ramp} {vdd:g})" if ramp else f"dc {vdd:g}"
-    vps_wave = f"pwl(0 0 {ramp} {vps:g})" if ramp else f"dc {vps:g}"
+    def wave(level, start):
+        if not ramp:
+            return f"dc {level:g}"
+        if start is None:
+            return f"pwl(0 0 {ramp} {level:g})"
+        if not ramp.endswith("u"):
+            raise SimError(f"a late rail needs its ramp in us, not '{ramp}'")
+        return f"pwl(0 0 {start:g}u 0 {start + float(ramp[:-1]):g}u {level:g})"
+
+    vdd_wave = wave(vdd, vdd_start)
+    vps_wave = wave(vps, vps_start)
     lines = [
         "* supplies and bond wires",
         f"vvdd vdd_src 0 {vdd_wave}",

@@ -1,9 +1,21 @@
 * pa_bias: flat reference, cascoded 5-bit DAC, vb_ps loop on a reference device, vb_drv
-.subckt pa_bias vdd vss vss_ps en dac4 dac3 dac2 dac1 dac0 s2 vb_ps vb_drv
+.subckt pa_bias vdd vss vss_ps en dac4 dac3 dac2 dac1 dac0 s2 vb_ps vb_drv stack_en
 
 * logic restore
 Xen_inv en en_b vdd vss inv
 Xen_buf en_b en_on vdd vss inv
+
+* late enable
+* The reference, vb_drv and the ladder switches follow en about 80 ns after vb_ps.
+* When the driver and the stack were cut together, the driver's drain rose within
+* 10 ns, its step reached g1 through the series capacitors, and the stack drew 50 to
+* 60 mA for 10 ns at ff_cold. With vb_ps down first the step finds the stack off.
+* about 100 kohm and 0.8 pF
+XRLATE en_b late_rc vss sky130_fd_pr__res_high_po w=0.35 l=100
+XCLATE late_rc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xlate_inv late_rc en_late vdd vss inv
+Xlate_buf en_late en_late_b vdd vss inv
+Xstack_buf en_late_b stack_en vdd vss inv
 Xdac4_inv dac4 dac4_b vdd vss inv
 Xdac4_buf dac4_b dac4_on vdd vss inv
 Xdac3_inv dac3 dac3_b vdd vss inv
@@ -64,22 +76,36 @@ XMCAS_DIODE pc pc cas_s vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4
 XMCAS_SINK pc na vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * About 1 Mohm. Without it pc can rest at vdd with every cascode off, the PTAT
 * branch unfed and the follower pulling pg to ground.
-XRCAS_LEAK pc vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRCAS_LEAK pc leak_x vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * start-up
 * two units against a bleed of at most 4 uA
 XMSTART_SENSE start_s pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 m=2 mult=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMSTART_BLEED start_s en_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSTART_HOLD start_s en_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSTART_BLEED start_s en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSTART_HOLD start_s en_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pushes ctat_d up until the follower draws current from pg
 XMSTART_KICK ctat_d start_s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable
-XMEN_PG pg en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN_CTAT ctat_d en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN_PTAT na en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN_VBPS vb_ps en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN_VBDRV vb_drv en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_PG pg en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_CTAT ctat_d en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_PTAT na en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4/0.15: takes the 20 pF of vb_ps below 0.4 V within about 20 ns at ff_cold
+XMEN_VBPS vb_ps en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop amplifier parked: its output pfet once held a path from vdd into vb_ps with en low
+XMEN_OTA_M ota_m en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_OTA_BIAS ota_bias en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_OTA_TAIL ota_tail en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_REF ref_d en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cascode gates parked at vdd: parked low, the units leaked 15 uA at ff_hot. For the
+* 80 ns between en and the late enable the pair below pulls them down, because the
+* 10 pF on pc otherwise took 3.5 us more to come down at ss_cold.
+XMEN_PC pc en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKICK_PC pc en_on kick_x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKICK_LATE kick_x en_late_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the bleed opened with en low
+XMEN_LEAK leak_x en_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEN_VBDRV vb_drv en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC base
 * 45 units: one LSB is 1.7% of the output at code 15 and 2.1% at code 3. The

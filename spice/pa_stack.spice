@@ -1,6 +1,6 @@
 * pa_stack: four-stack power stage
 
-.subckt pa_stack g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 w2 w3 w4 vps vss vss_ps
+.subckt pa_stack g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 w2 w3 w4 vps vss vss_ps ladder_en
 
 * stacked devices
 * The kit's nfet_01v8 drops mult= from its current (its M line has no m), so the width
@@ -92,13 +92,59 @@ XC4 n4 vss_ps sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10
 * ff within 150 uA starves ss further and cost 0.3 dB of Psat at ss_hot.
 * D2 to D4 sit in their own deep n-wells with the p-well on their source, like M2 to M4.
 * 30 um diodes: 122 uA at tt on the drawn cell, 4 uA/um
-XD1 t1 t1 vss vss_ps sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
+XD1 t1 t1 foot vss_ps sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
 XR1 t1 a1 vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 XD2 g2 g2 a1 a1 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
 XR2 g2 a2 vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 XD3 g3 g3 a2 a2 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
 XR3 g3 a3 vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 XD4 g4 g4 a3 a3 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 ps=42.28
-XR4 g4 vps vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
+XR4 g4 head vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
+
+* ladder switches
+* With en low the ladder opens at both ends. Opened at its foot alone, R4 would pull
+* g4 to vps and the gates below would follow it up, leaving 1.9 to 2.4 V on M1.
+* 20 um foot: 9 mV at the 363 uA of ff_hot
+XMF foot ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=21.12 ps=31.72
+* about 500 kohm: sets the open foot's level, which leakage alone left drifting
+XRF foot vss vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+* 200 um head: its Vsg is only vps/2 less a pfet threshold, 0.7 V at ss_cold
+XMH head hg vps vps sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* head switch drive
+* A chain from vps to vss whose gates sit on the quiet taps q3 and q4, so that no
+* device sees more than about vps/2 in either state and the head switch stays off
+* while vdd is absent. When on, XRDA and XRDB set the head switch's Vsg to 0.6 of
+* vps less y (1.3 V at ss_cold, 1.5 V at ff), and XRC lifts x so that MN2's gate
+* never sees more than about 1.7 V. With en low, x and xn sit on s4 and s3 through
+* XRX and XRN, because leakage alone leaves them drifting. A pfet follower from q3
+* in place of XRDB left the head switch at 0.6 V, off at ss_cold.
+XRDA vps hg vss_ps sky130_fd_pr__res_high_po w=0.35 l=600
+XRDB hg y vss_ps sky130_fd_pr__res_high_po w=0.35 l=400
+XMN2 y q4 x vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRC x xm vss_ps sky130_fd_pr__res_high_po w=0.35 l=200
+XMN3 xm q3 xn vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN1 xn ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRX x s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=1000
+XRN xn s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+* 2 Mohm in quarters, loaded by gates alone. The taps must not follow the stack:
+* drawn from s2 to s4, they sagged with the stack off and held the head switch open.
+XRQ4 vps q4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRQ3 q4 q3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRQ2 q3 q2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRQ1 q2 vss_ps vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+
+* off-state divider
+* Unswitched, about 1 Mohm from vps in quarters on s2 to s4, and each gate on its own
+* source through 500 kohm, so that every intermediate node has a DC path however
+* little the devices leak at -40 C. With the ladder open its diodes still join the
+* gates, which then settle between the taps, below 1.8 V on every device.
+XRS4 vps s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
+XRS3 s4 s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
+XRS2 s3 s2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
+XRS1 s2 vss_ps vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
+XRH2 g2 s2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRH3 g3 s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRH4 g4 s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 
 .ends pa_stack

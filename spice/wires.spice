@@ -3,7 +3,7 @@
 * below run between blocks, outside the drawn cell, so they stay.
 
 .subckt wires rf_in rf_out gd dd g1 d4 s2 vb_ps vb_drv rep_d cmp en sense_en
-+ dac4 dac3 dac2 dac1 dac0 itrim vss vss_ps
++ dac4 dac3 dac2 dac1 dac0 itrim ladder_en vss vss_ps
 
 * RF path: wide, short straps between blocks
 cw_rf_in  rf_in  vss    40f
@@ -19,6 +19,7 @@ cw_vb_drv vb_drv vss    30f
 cw_s2     s2     vss_ps 20f
 cw_rep_d  rep_d  vss    15f
 cw_itrim  itrim  vss    40f
+cw_ladder ladder_en vss  30f
 
 * logic from the trim controller
 cw_cmp    cmp    vss    10f
