@@ -276,12 +276,14 @@ def stack_block(x0, y0, deep_well):
 
 # ladder diode with its rings
 
-def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_well, ring_to_source=True, gate_to_drain=False):
-    """A ladder diode: rows of fingers between shared gate bars, S and D bands in metal 2 and 3,
-    metal 4 straps above.
+def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_well, ring_to_source=True, gate_to_drain=False,
+                pfet=False):
+    """A ladder diode, or a switch: rows of fingers between shared gate bars, S and D bands in metal 2
+    and 3, metal 4 straps above. A pfet sits in its own n-well inside an n-tap ring.
 
     Returns the strap boxes as (net role, x1, x2) and the outlines that the column needs."""
     pen = Pen(x0, y0)
+    implant, ring_implant = ("psdm", "nsdm") if pfet else ("nsdm", "psdm")
     length = fingers * PITCH + SD
     row_pitch = BAR_H + 2 * BAR_GAP + finger_w
     height = rows * row_pitch + BAR_H
@@ -316,7 +318,7 @@ def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_we
         pen.cuts("via1", 0.15, 0.17, a + 0.085, spine_bottom + 0.085, b - 0.085, spine_top - 0.085)
 
     # rows
-    pen.box("nsdm", -0.125, BAR_H + BAR_GAP - 0.125, length + 0.125, height - BAR_H - BAR_GAP + 0.125)
+    pen.box(implant, -0.125, BAR_H + BAR_GAP - 0.125, length + 0.125, height - BAR_H - BAR_GAP + 0.125)
     for row in range(rows):
         base = row * row_pitch + BAR_H + BAR_GAP
         pen.box("diff", 0, base, length, base + finger_w)
@@ -343,7 +345,7 @@ def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_we
                     pen.cuts("via3", 0.2, 0.2, left + 0.1, low + 0.1, right - 0.1, high - 0.1)
 
     # rings
-    ptap = tap_ring(pen, -0.5, -0.3, length + 0.5, height + 0.3, 0.5, "psdm")
+    ptap = tap_ring(pen, -0.5, -0.3, length + 0.5, height + 0.3, 0.5, ring_implant)
     if ring_to_source:
         for side in ("bottom", "top"):
             _, b, _, d = ptap[side]
@@ -351,6 +353,9 @@ def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_we
                 if role == "S":
                     via_stack(pen, "m1", "m4", left, b, right, d)
     outline = (-1.0, -0.8, length + 1.0, height + 0.8)
+    if pfet:
+        outline = (-1.2, -1.0, length + 1.2, height + 1.0)
+        pen.box("nwell", *outline)
     if deep_well:
         well = tap_ring(pen, -3.265, -2.265, length + 3.265, height + 2.265, 0.5, "nsdm")
         for side in ("bottom", "top"):
@@ -367,6 +372,8 @@ def diode_block(x0, y0, fingers, rows, finger_w, source_parity, strap_w, deep_we
     return {
         "length": length, "height": height,
         "straps": [(role, x0 + left, x0 + right) for role, left, right in straps],
+        "bands": {role: (x0 + centres[0] - 0.16, y0 + BAR_H + BAR_GAP + low, x0 + centres[-1] + 0.16, y0 + BAR_H + BAR_GAP + high)
+                  for role, (low, high) in (("S", (0.05, finger_w / 2 - 0.15)), ("D", (finger_w / 2 + 0.15, finger_w - 0.05)))},
         "outline": (x0 + outline[0], y0 + outline[1], x0 + outline[2], y0 + outline[3]),
         "left_spine": (x0 - 2.2, y0 + spine_bottom, x0 - 1.4, y0 + spine_top),
         "right_spine": (x0 + length + 1.4, y0 + spine_bottom, x0 + length + 2.2, y0 + spine_top),
@@ -717,7 +724,7 @@ for level, diode in enumerate(diodes):
     else:
         a, b = overlap(source, high_head)
         via_stack(plain, "m1", "m4", a, high_head.bottom + 0.2, b, high_head.top + 3.0)
-        label("m4", "vps", (a + b) / 2, high_head.top + 2.0)
+        label("m4", "head", (a + b) / 2, high_head.top + 2.0, pin=False)
 
 # source straps: vss under D1, a1 to a3 down to the resistor below
 for level, diode in enumerate(diodes):
@@ -725,7 +732,7 @@ for level, diode in enumerate(diodes):
     bottom = strap_ends.get(level, diode["outline"][1] - 4.0)
     plain.box("m4", source[1], bottom, source[2], diode["ptap"]["top"][3])
     if level == 0:
-        label("m4", "vss", (source[1] + source[2]) / 2, bottom + 1.0)
+        label("m4", "foot", (source[1] + source[2]) / 2, bottom + 1.0, pin=False)
 
 
 # vb_ps MIM under everything
@@ -738,6 +745,163 @@ via_stack(plain, "m1", "m4", *vb_stack)
 vb_x = (vb_stack[0], vb_stack[0] + 3.0)
 plain.box("m4", vb_x[0], cvb_plate.top - 1.0, vb_x[1], vb_stack[3])
 label("m4", "vb_ps", sum(vb_x) / 2, (cvb_plate.top + vb_stack[1]) / 2)
+
+
+# off state: ladder switches, head switch drive and the divider
+
+# A column of devices right of the ladder, a channel of metal 3 tracks, one a net, and a
+# column of 0.35 um strips for the high-value resistors. Device and stack lines reach the
+# tracks in metal 4, strip ends in metal 2.
+DEVICE_X = 65.0
+TRACK_X, TRACK_PITCH, TRACK_W = 80.0, 0.9, 0.4
+STRIP_X, STRIP_L, STRIP_PITCH = 98.0, 62.5, RW_W + 0.6
+HOP_X = 58.5
+NETS = ("vps", "vss_ps", "s2", "s3", "s4", "g2", "g3", "g4", "q3", "q4", "hg", "y", "x", "xm", "xn",
+        "foot", "vss", "ladder_en")
+track = {net: TRACK_X + number * TRACK_PITCH for number, net in enumerate(NETS)}
+reach = {net: [] for net in NETS}
+
+
+def to_track_m4(net, x, y1, y2):
+    """A metal 4 line from x to the net's track, dropped onto it."""
+    tx = track[net]
+    plain.box("m4", x, y1, tx + TRACK_W, y2)
+    via_stack(plain, "m3", "m4", tx, y1, tx + TRACK_W, y2)
+    reach[net].append((y1, y2))
+
+
+def to_track_m2(net, x, yc):
+    """A metal 2 stub 0.4 um high from x left to the net's track."""
+    tx = track[net]
+    plain.box("m2", tx, yc - 0.2, x, yc + 0.2)
+    via_stack(plain, "m2", "m3", tx, yc - 0.2, tx + TRACK_W, yc + 0.2)
+    reach[net].append((yc - 0.2, yc + 0.2))
+
+
+def switch(y0, fingers, finger_w, gate, source, drain, pfet=False, rows=1):
+    """A switch right of the ladder; rows of one have their terminals taken to the tracks."""
+    block = diode_block(DEVICE_X, y0, fingers, rows, finger_w, source_parity=0, strap_w=DIODE_STRAP_W,
+                        deep_well=False, ring_to_source=pfet, pfet=pfet)
+    exit_x = DEVICE_X + block["length"] + 2.8
+    spine = block["right_spine"]
+    low, high = y0 + 0.05, y0 + 0.55
+    plain.box("m2", spine[0], low, exit_x + 0.5, high)
+    via_stack(plain, "m2", "m4", exit_x, low, exit_x + 0.5, high)
+    to_track_m4(gate, exit_x, low, high)
+    if rows == 1:
+        for role, net in (("S", source), ("D", drain)):
+            x1, b1, x2, b2 = block["bands"][role]
+            if net is None:
+                continue
+            plain.box("m3", x2, b1, exit_x + 0.5, b2)
+            via_stack(plain, "m3", "m4", exit_x, b1, exit_x + 0.5, b2)
+            to_track_m4(net, exit_x, b1, b2)
+    return block
+
+
+# foot switch below the ladder's foot, its drain on D1's source strap
+ladder_foot = diodes[0]["straps"][0]
+foot_switch = switch(1.0, 4, 5.0, "ladder_en", "vss", "foot")
+x1, b1, x2, b2 = foot_switch["bands"]["D"]
+plain.box("m3", ladder_foot[1], b1, x1 + 0.5, b2)
+plain.box("m4", ladder_foot[1], b1, ladder_foot[2], diodes[0]["outline"][1])
+plain.cuts("via3", 0.2, 0.2, ladder_foot[1] + 0.1, b1 + 0.1, ladder_foot[2] - 0.1, b2 - 0.1)
+
+# head switch drive
+switch(14.0, 1, 2.0, "ladder_en", "vss", "xn")
+switch(38.0, 2, 5.0, "q3", "xn", "xm")
+switch(58.0, 2, 5.0, "q4", "x", "y")
+
+# head switch above the g4 line: source straps down to a vps bar, drain straps up to a
+# head bar that meets R4's top in metal 3
+head_switch = switch(133.15, 20, 5.0, "hg", None, None, pfet=True, rows=2)
+ring_top = head_switch["ptap"]["top"][3]
+ring_bottom = head_switch["ptap"]["bottom"][1]
+head_bar = (ring_top + 0.4, ring_top + 1.4)
+vps_bar = (ring_bottom - 1.35, ring_bottom - 0.4)
+for role, left, right in head_switch["straps"]:
+    if role == "D":
+        plain.box("m4", left, head_switch["bands"]["D"][1], right, head_bar[1])
+    else:
+        plain.box("m4", left, vps_bar[0], right, ring_top)
+straps_x = [(left, right) for _, left, right in head_switch["straps"]]
+plain.box("m4", DEVICE_X - 3.0, head_bar[0], straps_x[-1][1], head_bar[1])
+plain.box("m4", straps_x[0][0], vps_bar[0], straps_x[-1][1], vps_bar[1])
+to_track_m4("vps", straps_x[-1][1], *vps_bar)
+r4_top = diodes[3]["straps"][0]
+plain.box("m3", r4_top[1], head_bar[0], DEVICE_X - 2.0, head_bar[1])
+via_stack(plain, "m3", "m4", DEVICE_X - 3.0, head_bar[0], DEVICE_X - 2.0, head_bar[1])
+
+# stack and ladder nets: metal 2 past the ladder, metal 4 over the devices
+def hop(net, x, y1, y2, via1=False):
+    plain.box("m2", x, y1, HOP_X + 0.8, y2)
+    if via1:
+        plain.cuts("via1", 0.15, 0.17, x + 0.03, y1 + 0.1, x + 0.37, y2 - 0.1)
+    via_stack(plain, "m2", "m4", HOP_X, y1, HOP_X + 0.8, y2)
+    to_track_m4(net, HOP_X, y1, y2)
+
+
+hop("vss_ps", column_right - 0.5, 26.0, 26.6, via1=True)
+for level, net, y in ((0, "s2", 31.0), (1, "s3", 70.0), (2, "s4", 110.0)):
+    hop(net, plate_x[1] - 1.0, y, y + 0.8)
+for level, net in ((1, "g2"), (2, "g3"), (3, "g4")):
+    spine = diodes[level]["right_spine"]
+    y = level_centre(level) - 0.4 if level < 3 else 128.6
+    hop(net, spine[0], y, y + 0.8)
+
+
+# high-value strips: one serpentine a resistor or string, ends and taps on the left
+def serpentine(bottom, count, ends):
+    """count strips from bottom up in series; ends maps a join index (0 and count for the two
+    ends, k for the join below strip k) to its net. Returns the top."""
+    heads = []
+    for number in range(count):
+        y = bottom + number * STRIP_PITCH
+        left, right = resistor(plain, STRIP_X, y, RW_W, STRIP_L)
+        heads.append((left, right))
+    for number in range(count - 1):
+        side = 1 if number % 2 == 0 else 0
+        a, b = heads[number][side], heads[number + 1][side]
+        plain.box("m1", a[0], a[1], a[2], b[3])
+    for join, net in ends.items():
+        if join in (0, count):
+            head = heads[0][0] if join == 0 else heads[-1][0]
+            yc = (head[1] + head[3]) / 2
+        else:
+            assert join % 2 == 0, f"join {join} is on the right"
+            yc = (heads[join - 1][0][1] + heads[join][0][3]) / 2
+        if net is None:
+            continue
+        plain.box("m1", STRIP_X - 0.9, yc - 0.2, STRIP_X + 0.3, yc + 0.2)
+        via_stack(plain, "m1", "m2", STRIP_X - 0.9, yc - 0.2, STRIP_X - 0.4, yc + 0.2)
+        to_track_m2(net, STRIP_X - 0.9, yc)
+    return bottom + count * STRIP_PITCH
+
+
+strips_bottom = 12.0
+chains = (
+    (8, {0: "foot", 8: "vss"}),
+    (16, {0: "vss_ps", 4: "s2", 8: "s3", 12: "s4", 16: "vps"}),
+    (8, {0: "s2", 8: "g2"}),
+    (8, {0: "s3", 8: "xn"}),
+    (8, {0: "s3", 8: "g3"}),
+    (20, {0: "s4", 16: "x", 20: "xm"}),
+    (8, {0: "s4", 8: "g4"}),
+    (32, {0: "vss_ps", 8: None, 16: "q3", 24: "q4", 32: "vps"}),
+    (16, {0: "vps", 10: "hg", 16: "y"}),
+)
+y = strips_bottom
+for count, ends in chains:
+    y = serpentine(y, count, ends) + STRIP_PITCH
+resistor_implants(plain, STRIP_X, strips_bottom, STRIP_X + STRIP_L + 2 * HEAD, y - 2 * STRIP_PITCH + RW_W)
+
+# tracks, with the new ports and the internal nets named
+for net in NETS:
+    low = min(a for a, _ in reach[net])
+    high = max(b for _, b in reach[net])
+    plain.box("m3", track[net], low, track[net] + TRACK_W, high)
+    label("m3", net, track[net] + TRACK_W / 2, (low + high) / 2,
+          pin=net in ("vps", "vss", "ladder_en"))
 
 
 os.makedirs("build/layout", exist_ok=True)

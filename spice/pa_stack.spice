@@ -114,17 +114,17 @@ XMH head hg vps vps sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd
 * head switch drive
 * A chain from vps to vss whose gates sit on the quiet taps q3 and q4, so that no
 * device sees more than about vps/2 in either state and the head switch stays off
-* while vdd is absent. When on, XRDA and XRDB set the head switch's Vsg to 0.6 of
+* while vdd is absent. When on, XRDA and XRDB set the head switch's Vsg to 0.625 of
 * vps less y (1.3 V at ss_cold, 1.5 V at ff), and XRC lifts x so that MN2's gate
 * never sees more than about 1.7 V. With en low, x and xn sit on s4 and s3 through
 * XRX and XRN, because leakage alone leaves them drifting. A pfet follower from q3
 * in place of XRDB left the head switch at 0.6 V, off at ss_cold.
-XRDA vps hg vss_ps sky130_fd_pr__res_high_po w=0.35 l=600
-XRDB hg y vss_ps sky130_fd_pr__res_high_po w=0.35 l=400
+XRDA vps hg vss_ps sky130_fd_pr__res_high_po w=0.35 l=625
+XRDB hg y vss_ps sky130_fd_pr__res_high_po w=0.35 l=375
 XMN2 y q4 x vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XRC x xm vss_ps sky130_fd_pr__res_high_po w=0.35 l=200
+XRC x xm vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
 XMN3 xm q3 xn vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMN1 xn ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 xn ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRX x s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=1000
 XRN xn s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 * 2 Mohm in quarters, loaded by gates alone. The taps must not follow the stack:
