@@ -24,7 +24,7 @@ STAGE = """* driver chain, the stack under test and its output match
 xin rf_in gd vb_drv vss match_in
 xdrv gd dd vss pa_driver
 xint dd g1 vdd vss vss_ps match_inter
-xstk g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 w2 w3 w4 vps vss vss_ps pa_stack
+xstk g1 vb_ps d4 s2 s3 s4 g2 g3 g4 a1 a2 a3 w2 w3 w4 vps vss vss_ps vdd pa_stack
 xwells s2 s3 s4 w2 w3 w4 a1 a2 a3 g2 g3 g4 vss_ps pa_stack_wells
 xout d4 rf_out vps vss_ps match_out
 

@@ -86,6 +86,49 @@ Devices 2 and 3 carried a fifth of the swing each
    to 8.5 ohm, and gate 4's capacitor went from 0.5 to 0.3 pF, which brings the
    shares to 0.27, 0.25, 0.27 and 0.27 (sweep at ss_hot).
 
+Ladder and stack left on with en low
+   The gate ladder had no enable, so with en low vps kept feeding it (122 uA
+   at tt and 385 uA at ff_hot in copies of the start-up deck with en tied
+   low). Opening it at its foot alone leaves g4 at vps through R4, gates 3 and
+   2 a diode drop or two below, and s2 following gate 2, so M1 and the foot
+   switch see 1.9 to 2.4 V at vps 3.3 V. The ladder now opens at both ends: a
+   20 um nfet at its foot and a 200 um pfet at its vps end. An unswitched
+   string (1 Mohm in quarters) holds s2 to s4, and each gate sits on its own
+   source through 500 kohm. With both ends open the ladder's diodes still join
+   gates 2 to 4, so the gates settle between the taps (1.28, 1.69 and 2.11 V
+   with the sources at 1.05, 1.55 and 2.32 V at ff_hot), and device 2 passes
+   the string's current. Every stacked device stays under 1.2 V and every
+   switch and drive device under 1.65 V with en low at vps 3.3 V, vps at most
+   7.4 uA at ff_hot (off bench at every corner, extracted).
+
+Head switch drive latched off
+   The first drive took its cascode gates from taps on s2 to s4 through
+   200 kohm. The operating point at tt, ss_hot and ss_cold then found the
+   stack off with en high: the taps followed the low s nodes, the drive's
+   middle device lost its gate, hg stayed at vps and the ladder stayed open.
+   The taps q3 and q4 now come from their own 2 Mohm string, loaded by gates
+   alone. Pass devices that held the drive's inner nodes on those taps with en
+   low latched it off again, since with en high they loaded the taps through
+   the enabled chain, so the inner nodes now sit on s4 and s3 through 1 Mohm
+   and 500 kohm, which the stack holds firmly when it is on.
+
+Head switch off at ss_cold
+   With hg held one pfet threshold above q3 (vps/2), the head switch had only
+   0.6 V of Vsg at ss_cold and 0.77 V at tt, where it dropped 0.25 V of the
+   ladder's top slot, and at ss_cold the operating point found the ladder open.
+   A pfet follower that held the drive's inner node above q2 starved the nfet
+   above it through body effect at ss_cold as well. A 625 and 375 kohm divider
+   from vps into the chain now sets the switch's Vsg to 0.625 of vps less the
+   chain's top node: 1.22 V at ss_cold and 1.48 V at ff_hot, with 3 to 9 mV
+   across the switch and gates 2 to 4 within 8 mV of the first cut's
+   (operating points on the schematic at every corner).
+
+Open nodes drifting with en low
+   The ladder's foot and the drive chain's inner nodes were held by leakage
+   alone. At tt they still moved 6 mV in 5 us after 60 us, and at -40 C they
+   would need far longer. The foot now has 500 kohm to vss, and the chain's
+   nodes sit on s3 and s4 (see above), so both windows of the off bench agree.
+
 Driver and matching
 -------------------
 
@@ -251,6 +294,31 @@ DAC span too narrow for the reference device's mismatch
    LSB is then 1.8% at mid-code and 2.2% at code 3, above the plan's 1.5%,
    which the calibrated trim still holds inside the window (worst sample
    -2.7% and +3.8%).
+
+Bias and driver on with en low
+   Copies of the start-up deck with en tied low drew 186 uA from vdd at tt and
+   314 uA at ff_hot, with vb_ps at 0.17 to 0.29 V: the loop amplifier's output
+   pfet, whose gate floated low, fought the vb_ps pull-down. With en low its
+   gate is now parked at vdd, its tail bias, its tail and the reference
+   device's drain are parked low, and the cascode-gate bleed is opened. vdd
+   draws at most 1.17 uA with en low (ff_hot, off bench).
+
+Stack current spike when en falls
+   The stack drew 49.7 mA for about 10 ns when en fell at ff_cold (61 mA at
+   1 ns steps). The reference stopped feeding vb_drv at once, the driver's
+   drain rose from 1.0 to 1.96 V within 10 ns, and the step reached g1 through
+   the 5.7 pF series capacitors (+0.16 V) while vb_ps still held 0.71 V. vb_ps
+   is now pulled down first by a 4 um nfet, and the reference, vb_drv and the
+   ladder switches follow an RC-delayed enable about 80 ns later. The largest
+   stack current after en falls is the settled 7.3 mA (start-up bench at
+   ff_cold, extracted).
+
+Cascode gates parked at either rail
+   Parked at vdd, the 10 pF of cascode gates took 3.5 us more to come down when
+   en rose (settle_us 7.9 us at ss_cold on the schematic). Parked low, the DAC
+   and vb_drv units leaked 15 uA at ff_hot. The gates are parked at vdd and
+   pulled down for the 80 ns between en and the delayed enable, and settle_us
+   is 4.3 us at ss_cold.
 
 Benches
 -------

@@ -104,18 +104,18 @@ XR4 g4 head vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 * ladder switches
 * With en low the ladder opens at both ends. Opened at its foot alone, R4 would pull
 * g4 to vps and the gates below would follow it up, leaving 1.9 to 2.4 V on M1.
-* 20 um foot: 9 mV at the 363 uA of ff_hot
+* 20 um foot: 17 mV at the ladder's current at ff_hot
 XMF foot ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=21.12 ps=31.72
 * about 500 kohm: sets the open foot's level, which leakage alone left drifting
 XRF foot vss vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
-* 200 um head: its Vsg is only vps/2 less a pfet threshold, 0.7 V at ss_cold
+* 200 um head: 3 to 9 mV across it with the drive below
 XMH head hg vps vps sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * head switch drive
 * A chain from vps to vss whose gates sit on the quiet taps q3 and q4, so that no
 * device sees more than about vps/2 in either state and the head switch stays off
 * while vdd is absent. When on, XRDA and XRDB set the head switch's Vsg to 0.625 of
-* vps less y (1.3 V at ss_cold, 1.5 V at ff), and XRC lifts x so that MN2's gate
+* vps less y (1.2 V at ss_cold, 1.5 V at ff), and XRC lifts x so that MN2's gate
 * never sees more than about 1.7 V. With en low, x and xn sit on s4 and s3 through
 * XRX and XRN, because leakage alone leaves them drifting. A pfet follower from q3
 * in place of XRDB left the head switch at 0.6 V, off at ss_cold.

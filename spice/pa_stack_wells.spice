@@ -21,6 +21,9 @@
 *   ps2dn perim = drawn perimeter (the extraction's 0.12 fF/um^2 already exceeds the
 *                 kit's bottom capacitance of 0.078 fF/um^2)
 * Simulated on the schematic alone (--schematic), these junctions read low.
+*
+* The head switch's n-well (194.4 um^2 and 55.92 um) lies between vps and the
+* substrate, a supply junction that never forward-biases, so it is left out.
 
 * device 2
 xpw2 s2 w2 sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=884
