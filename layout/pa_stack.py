@@ -899,7 +899,8 @@ resistor_implants(plain, STRIP_X, strips_bottom, STRIP_X + STRIP_L + 2 * HEAD, y
 for net in NETS:
     low = min(a for a, _ in reach[net])
     high = max(b for _, b in reach[net])
-    plain.box("m3", track[net], low, track[net] + TRACK_W, high)
+    # a net reached once still gets a track long enough for the metal 3 area rule
+    plain.box("m3", track[net], low - 0.3, track[net] + TRACK_W, high + 0.3)
     label("m3", net, track[net] + TRACK_W / 2, (low + high) / 2,
           pin=net in ("vps", "vss", "ladder_en"))
 
