@@ -4,6 +4,16 @@
 * logic restore
 Xen_inv en en_b vdd vss inv
 Xen_buf en_b en_on vdd vss inv
+Xdac4_inv dac4 dac4_b vdd vss inv
+Xdac4_buf dac4_b dac4_on vdd vss inv
+Xdac3_inv dac3 dac3_b vdd vss inv
+Xdac3_buf dac3_b dac3_on vdd vss inv
+Xdac2_inv dac2 dac2_b vdd vss inv
+Xdac2_buf dac2_b dac2_on vdd vss inv
+Xdac1_inv dac1 dac1_b vdd vss inv
+Xdac1_buf dac1_b dac1_on vdd vss inv
+Xdac0_inv dac0 dac0_b vdd vss inv
+Xdac0_buf dac0_b dac0_on vdd vss inv
 
 * late enable
 * The reference, vb_drv and the ladder switches follow en about 80 ns after vb_ps.
@@ -16,16 +26,6 @@ XCLATE late_rc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xlate_inv late_rc en_late vdd vss inv
 Xlate_buf en_late en_late_b vdd vss inv
 Xstack_buf en_late_b stack_en vdd vss inv
-Xdac4_inv dac4 dac4_b vdd vss inv
-Xdac4_buf dac4_b dac4_on vdd vss inv
-Xdac3_inv dac3 dac3_b vdd vss inv
-Xdac3_buf dac3_b dac3_on vdd vss inv
-Xdac2_inv dac2 dac2_b vdd vss inv
-Xdac2_buf dac2_b dac2_on vdd vss inv
-Xdac1_inv dac1 dac1_b vdd vss inv
-Xdac1_buf dac1_b dac1_on vdd vss inv
-Xdac0_inv dac0 dac0_b vdd vss inv
-Xdac0_buf dac0_b dac0_on vdd vss inv
 
 * The master carries the two resistor currents themselves: the follower brings
 * Vgs/R down from pg, and the PTAT device's cascode brings its source-resistor

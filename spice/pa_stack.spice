@@ -102,8 +102,8 @@ XD4 g4 g4 a3 a3 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 
 XR4 g4 head vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 
 * ladder switches
-* With en low the ladder opens at both ends. Opened at its foot alone, R4 would pull
-* g4 to vps and the gates below would follow it up, leaving 1.9 to 2.4 V on M1.
+* With en low the ladder opens at both ends. Opened at its foot alone, R4 pulls g4 to
+* vps and the gates and sources below follow it up, to 2.3 V across MN1 at ff_cold.
 * 20 um foot: 17 mV at the ladder's current at ff_hot
 XMF foot ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=21.12 ps=31.72
 * about 500 kohm: sets the open foot's level, which leakage alone left drifting
