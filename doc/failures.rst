@@ -309,7 +309,7 @@ Stack current spike when en falls
    drain rose from 1.0 to 1.96 V within 10 ns, and the step reached g1 through
    the 5.7 pF series capacitors (+0.16 V) while vb_ps still held 0.71 V. vb_ps
    is now pulled down first by a 4 um nfet, and the reference, vb_drv and the
-   ladder switches follow an RC-delayed enable about 80 ns later. The largest
+   ladder switches follow an RC-delayed enable about 60 ns later. The largest
    stack current after en falls is the settled 7.3 mA (start-up bench at
    ff_cold, extracted).
 
@@ -317,7 +317,7 @@ Cascode gates parked at either rail
    Parked at vdd, the 10 pF of cascode gates took 3.5 us more to come down when
    en rose (settle_us 7.9 us at ss_cold on the schematic). Parked low, the DAC
    and vb_drv units leaked 15 uA at ff_hot. The gates are parked at vdd and
-   pulled down for the 80 ns between en and the delayed enable, and settle_us
+   pulled down for the 60 ns between en and the delayed enable, and settle_us
    is 4.3 us at ss_cold.
 
 Benches

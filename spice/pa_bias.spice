@@ -16,7 +16,7 @@ Xdac0_inv dac0 dac0_b vdd vss inv
 Xdac0_buf dac0_b dac0_on vdd vss inv
 
 * late enable
-* The reference, vb_drv and the ladder switches follow en about 80 ns after vb_ps.
+* The reference, vb_drv and the ladder switches follow en about 60 ns after vb_ps.
 * When the driver and the stack were cut together, the driver's drain rose within
 * 10 ns, its step reached g1 through the series capacitors, and the stack drew 50 to
 * 60 mA for 10 ns at ff_cold. With vb_ps down first the step finds the stack off.
@@ -98,7 +98,7 @@ XMEN_OTA_BIAS ota_bias en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 XMEN_OTA_TAIL ota_tail en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEN_REF ref_d en_late_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Cascode gates parked at vdd: parked low, the units leaked 15 uA at ff_hot. For the
-* 80 ns between en and the late enable the pair below pulls them down, because the
+* 60 ns between en and the late enable the pair below pulls them down, because the
 * 10 pF on pc otherwise took 3.5 us more to come down at ss_cold.
 XMEN_PC pc en_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKICK_PC pc en_on kick_x vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
