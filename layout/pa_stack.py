@@ -790,9 +790,9 @@ def switch(y0, fingers, finger_w, gate, source, drain, pfet=False, rows=1):
     to_track_m4(gate, exit_x, low, high)
     if rows == 1:
         for role, net in (("S", source), ("D", drain)):
-            x1, b1, x2, b2 = block["bands"][role]
             if net is None:
                 continue
+            x1, b1, x2, b2 = block["bands"][role]
             plain.box("m3", x2, b1, exit_x + 0.5, b2)
             via_stack(plain, "m3", "m4", exit_x, b1, exit_x + 0.5, b2)
             to_track_m4(net, exit_x, b1, b2)
