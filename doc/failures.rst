@@ -456,6 +456,13 @@ Gate banks taller than their device
    spine. Every row has its own strap to the spine and its own via stack up to
    the MIM.
 
+A metal 3 track reached only once
+   The off-state drive's nets run on metal 3 tracks that span their
+   connections. With the planted fault's head switch strapped to q3, hg's
+   track had one connection left and came out 0.4 um square, which failed
+   the metal 3 area rule in both decks (m3.6, met3.6). Every track now runs
+   0.3 um past its outermost connection at each end.
+
 Well junctions
 --------------
 
