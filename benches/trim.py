@@ -40,8 +40,15 @@ def body(conditions):
     bench.figure("code_corner", fresh.code)
     bench.figure("err_corner", int(fresh.err or not fresh.done))
     bench.figure("iq_fresh_ma", fresh.idle.stack_ma)
-    bench.figure("settle_lsb", max(final.settle_lsb, fresh.settle_lsb))
-    bench.figure("start_margin_us", min(final.start_margin_us, fresh.start_margin_us))
+
+    # both trims' searches: decisions, then settling near the trip and overall
+    trims = (final.settling, fresh.settling)
+    bench.figure("decision_flips", sum(trim_.decision_flips for trim_ in trims))
+    bench.figure("cmp_mid_level", sum(trim_.mid_level for trim_ in trims))
+    bench.figure("cmp_offset_lsb", max(trim_.offset_lsb for trim_ in trims))
+    bench.figure("settle_lsb", max(trim_.settle_lsb for trim_ in trims))
+    bench.figure("settle_all_lsb", max(trim_.settle_all_lsb for trim_ in trims))
+    bench.figure("start_margin_us", min(trim_.start_margin_us for trim_ in trims))
 
 
 if __name__ == "__main__":

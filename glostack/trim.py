@@ -32,6 +32,23 @@ IDLE_US = 5.0
 WINDOW_US = 2.0
 SETTLE_CHECK_US = 1.5
 
+# trim_sar's search: a trial code goes out on a clock edge, the first flop of
+# the cmp synchroniser takes cmp two edges later, and the bit is kept or
+# dropped on the fourth. The clock crosses the bridges' 0.9 V 1 ns into its rise.
+SEARCH_BITS = 5
+TRIAL_CLOCKS = 4
+SAMPLE_CLOCKS = 2
+BRIDGE_DELAY_US = 0.001
+CODE_READ_US = 0.5
+LOGIC_THRESHOLD = 0.9
+
+# cmp between the logic thresholds at a sampling edge, as shares of vdd
+MID_LOW = 0.1
+MID_HIGH = 0.9
+
+# trials judged on settling; those further from the trip on their decision
+NEAR_TRIP_LSB = 1.0
+
 # The settling check reads vb_ps and s2 to 0.1 LSB, about 80 uV at ss_cold. At
 # ngspice's default reltol of 1e-3 the solver's own wiggle reached 0.16 LSB there;
 # 1e-4 leaves about 0.006 LSB and doubles the deck's run time.
@@ -89,8 +106,7 @@ class TrimResult:
     code_first: int
     idle_first: Idle
     itrim_second_ma: float
-    settle_lsb: float
-    start_margin_us: float
+    settling: "Settling"
 
     @property
     def stored(self):
@@ -217,33 +233,159 @@ write {name}.raw v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sense_en) v(sar_done)
     last = len(searches) - 1
     done = all(deck.measured(log, f"done{k}") > 0.9 for k in range(len(searches)))
     err = any(deck.measured(log, f"err{k}") > 0.9 for k in range(len(searches)))
-    settle, margin = settling(conditions.folder / f"{name}.raw", searches)
+    settled = settling(conditions.folder / f"{name}.raw", searches, conditions.vdd)
     return TrimResult(code=_code(log, last), done=done, err=err,
                       idle=idle_result(conditions.vdd, conditions.vps, log, last),
                       fingerprint=deck.read_fingerprint(log),
                       code_first=_code(log, 0),
                       idle_first=idle_result(conditions.vdd, conditions.vps, log, 0),
                       itrim_second_ma=deck.measured(log, "itrim_second"),
-                      settle_lsb=settle, start_margin_us=margin)
+                      settling=settled)
 
 
 def _at(t, wave, when):
     return float(np.interp(when, t, wave))
 
 
-def settling(path, searches):
-    """Worst distance from the settled values 1.5 us after a code change, and start margin.
+@dataclass
+class Trial:
+    """One decided trial of a search, as the controller saw it."""
+    search: int
+    code: int
+    out_us: float
+    sampled_v: float
+    kept: bool
+    settled_v: float
+    cmp_settled: bool
+    lsb_v: float = 0.0
+    trip_v: float = 0.0
 
-    vb_ps and s2 are scaled to LSB by their settled change per code over the
-    whole trim. cmp counts one LSB when it is not yet at its final level.
-    The start margin is the time from the bias settling within 0.1 LSB (on
-    vb_ps, at the reset code) to the first start pulse.
+    @property
+    def overdrive_lsb(self):
+        """The settled comparator input from the comparator's trip, in LSB."""
+        return (self.settled_v - self.trip_v) / self.lsb_v
+
+    @property
+    def flipped(self):
+        return self.overdrive_lsb != 0 and self.kept != (self.overdrive_lsb > 0)
+
+
+@dataclass
+class Settling:
+    settle_lsb: float
+    settle_all_lsb: float
+    start_margin_us: float
+    decision_flips: int
+    mid_level: int
+    offset_lsb: float
+    trials: list
+
+
+def _trial_code(t, code, when):
+    return int(code[min(np.searchsorted(t, when), len(t) - 1)])
+
+
+def _trials(t, code, cmp, rep, s2, searches):
+    """Every decided trial, with cmp where the controller's first flop sampled it.
+
+    The trial code goes out on a clock edge and its bit is kept four edges
+    later on cmp_sync, which the first flop took two edges after the code
+    went out. The kept bits read back from the code check that reading.
     """
-    plot = raw.read_plot(path, "transient")
-    t = plot["time"] * 1e6
-    code = sum((plot[f"v(sar{k})"] > 0.9).astype(int) << k for k in range(5))
-    vb, s2, cmp = plot["v(xdut.vb_ps)"], plot["v(xdut.s2)"], plot["v(cmp)"]
+    trials = []
+    for index, search in enumerate(searches):
+        kept_code = 0
+        for step in range(SEARCH_BITS):
+            bit = 1 << (SEARCH_BITS - 1 - step)
+            out = search.edge_us + TRIAL_CLOCKS * step
+            trial_code = kept_code | bit
+            found = _trial_code(t, code, out + CODE_READ_US)
+            if found != trial_code:
+                raise deck.SimError(f"search {index + 1}: code {found} at {out:g} us, "
+                                    f"expected trial code {trial_code}")
+            sampled = _at(t, cmp, out + SAMPLE_CLOCKS + BRIDGE_DELAY_US)
+            kept = sampled > LOGIC_THRESHOLD
+            after = _trial_code(t, code, out + TRIAL_CLOCKS + CODE_READ_US)
+            if bool(after & bit) != kept:
+                raise deck.SimError(f"search {index + 1}: cmp at the sampling edge "
+                                    f"{out + SAMPLE_CLOCKS:g} us reads {sampled:.3f} V, "
+                                    f"but the controller {'dropped' if kept else 'kept'} "
+                                    f"bit {bit} of code {trial_code}")
+            end = out + TRIAL_CLOCKS - 0.05
+            trials.append(Trial(search=index, code=trial_code, out_us=out,
+                                sampled_v=sampled, kept=kept,
+                                settled_v=_at(t, rep, end) - _at(t, s2, end),
+                                cmp_settled=_at(t, cmp, end) > LOGIC_THRESHOLD))
+            if kept:
+                kept_code = trial_code
+    return trials
 
+
+def _trip(trials):
+    """The comparator's trip on rep_d - s2, taken nearest to zero that its settled levels allow.
+
+    The comparator's own offset (a few mV, a tenth of an LSB at ss_cold) puts its
+    trip off zero, and a trial inside that offset is decided either way. The
+    trip therefore moves from zero only as far as the settled decisions demand.
+    Settled decisions that cross each other leave the trip at zero.
+    """
+    high = [trial.settled_v for trial in trials if trial.cmp_settled]
+    low = [trial.settled_v for trial in trials if not trial.cmp_settled]
+    top = min(high, default=math.inf)
+    bottom = max(low, default=-math.inf)
+    if bottom >= top:
+        return 0.0
+    return min(max(0.0, bottom), top)
+
+
+def _lsb(trials, trip):
+    """Settled change of rep_d - s2 per code at the trip, from the trials either side.
+
+    A search that ended on a rail has no trial across the trip, so it takes the
+    other search's figure, or the slope between the two trials nearest the trip.
+    """
+    def above(trial):
+        return trial.settled_v > trip or (trial.settled_v == trip and trial.cmp_settled)
+
+    def bracket(group):
+        upper_side = [trial for trial in group if above(trial)]
+        lower_side = [trial for trial in group if not above(trial)]
+        if not upper_side or not lower_side:
+            return None
+        return (min(upper_side, key=lambda trial: trial.settled_v),
+                max(lower_side, key=lambda trial: trial.settled_v))
+
+    def slope(pair):
+        upper, lower = pair
+        if upper.code == lower.code:
+            return None
+        per_code = (upper.settled_v - lower.settled_v) / (lower.code - upper.code)
+        if per_code <= 0:
+            raise deck.SimError(f"rep_d - s2 rises with the code between codes "
+                                f"{upper.code} and {lower.code}")
+        return per_code
+
+    searches = sorted({trial.search for trial in trials})
+    found = {}
+    for index in searches:
+        pair = bracket([trial for trial in trials if trial.search == index])
+        if pair:
+            found[index] = slope(pair)
+    found = {index: value for index, value in found.items() if value}
+    if not found:
+        nearest = sorted(trials, key=lambda trial: abs(trial.settled_v - trip))
+        for other in nearest[1:]:
+            if other.code != nearest[0].code:
+                pair = sorted((nearest[0], other), key=lambda trial: trial.code)
+                value = slope(pair)
+                return {index: value for index in searches}
+        raise deck.SimError("no two trial codes to scale the comparator input by")
+    fallback = np.mean(list(found.values()))
+    return {index: found.get(index, fallback) for index in searches}
+
+
+def _events(t, code, searches):
+    """Code changes of the searches: (time, end of settling, decided)."""
     events = []
     for search in searches:
         inside = np.nonzero((t > search.edge_us) & (t <= search.done_us + 0.5))[0]
@@ -258,28 +400,94 @@ def settling(path, searches):
             settled = min(when + 3.9, marks[k + 1] - 0.05) if k + 1 < len(marks) else when + 3.9
             decided = when < search.done_us - 0.1
             events.append((when, settled, decided))
+    return events
 
-    settled_codes = np.array([code[np.searchsorted(t, s)] for _, s, _ in events])
-    worst = 0.0
-    for wave in (vb, s2):
-        levels = np.array([_at(t, wave, s) for _, s, _ in events])
-        if np.ptp(settled_codes) == 0:
-            raise deck.SimError("the trim never changed code; no settling to judge")
-        slope = abs(np.polyfit(settled_codes, levels, 1)[0])
-        for (when, settled, _), level in zip(events, levels):
-            worst = max(worst, abs(_at(t, wave, when + SETTLE_CHECK_US) - level) / slope)
+
+def _per_code(t, code, wave, events):
+    """Settled change of a wave per code over the whole trim."""
+    codes = np.array([code[np.searchsorted(t, s)] for _, s, _ in events])
+    if np.ptp(codes) == 0:
+        raise deck.SimError("the trim never changed code; no settling to judge")
+    levels = np.array([_at(t, wave, s) for _, s, _ in events])
+    return abs(np.polyfit(codes, levels, 1)[0])
+
+
+def _error_lsb(t, wave, when, settled, per_code):
+    return abs(_at(t, wave, when + SETTLE_CHECK_US) - _at(t, wave, settled)) / per_code
+
+
+def settling(path, searches, vdd):
+    """Decisions against the settled comparator input, settling 1.5 us after each code change, start margin.
+
+    vb_ps and s2 are scaled to LSB by their settled change per code over the
+    whole trim, and the comparator input by its own change per code at the
+    trip. settle_lsb judges the trials within 1 LSB of the trip; a trial further
+    out is judged by its decision alone. There, cmp not yet at its settled
+    level 1.5 us after the change counts as the trial's own distance from the
+    trip, the least input error that holds it there. settle_all_lsb is the
+    former figure over every code change, with such a cmp counted as 1 LSB.
+    The start margin is the time from the bias settling within 0.1 LSB (on
+    vb_ps, at the reset code) to the first start pulse.
+    """
+    return judge(raw.read_plot(path, "transient"), searches, vdd)
+
+
+def judge(plot, searches, vdd):
+    """settling() on a transient plot already read."""
+    names = ["time", "v(cmp)", "v(xdut.vb_ps)", "v(xdut.s2)", "v(xdut.rep_d)"]
+    names += [f"v(sar{k})" for k in range(5)]
+    for name in names:
+        if not np.all(np.isfinite(plot[name])):
+            raise deck.SimError(f"{name} holds values that are not numbers")
+    t = plot["time"] * 1e6
+    code = sum((plot[f"v(sar{k})"] > LOGIC_THRESHOLD).astype(int) << k for k in range(5))
+    vb, s2, cmp = plot["v(xdut.vb_ps)"], plot["v(xdut.s2)"], plot["v(cmp)"]
+    rep = plot["v(xdut.rep_d)"]
+
+    events = _events(t, code, searches)
+    scales = [(vb, _per_code(t, code, vb, events)), (s2, _per_code(t, code, s2, events))]
+
+    # every code change, as before
+    settle_all = 0.0
     for when, settled, decided in events:
-        if decided and (_at(t, cmp, when + SETTLE_CHECK_US) > 0.9) != (_at(t, cmp, settled) > 0.9):
-            worst = max(worst, 1.0)
+        for wave, per_code in scales:
+            settle_all = max(settle_all, _error_lsb(t, wave, when, settled, per_code))
+        if decided and (_at(t, cmp, when + SETTLE_CHECK_US) > LOGIC_THRESHOLD) != (
+                _at(t, cmp, settled) > LOGIC_THRESHOLD):
+            settle_all = max(settle_all, 1.0)
 
-    levels = np.array([_at(t, vb, s) for _, s, _ in events])
-    band = 0.1 * abs(np.polyfit(settled_codes, levels, 1)[0])
+    # each decision against the sign of its settled input
+    trials = _trials(t, code, cmp, rep, s2, searches)
+    trip = _trip(trials)
+    lsb = _lsb(trials, trip)
+    for trial in trials:
+        trial.trip_v, trial.lsb_v = trip, lsb[trial.search]
+    flips = sum(trial.flipped for trial in trials)
+    mid_level = sum(MID_LOW * vdd < trial.sampled_v < MID_HIGH * vdd for trial in trials)
+    offset = max(abs(trip) / value for value in lsb.values())
+
+    # settling of the trials near the trip
+    settle = 0.0
+    for trial in trials:
+        if abs(trial.overdrive_lsb) > NEAR_TRIP_LSB:
+            continue
+        when, settled, _ = min(events, key=lambda event: abs(event[0] - trial.out_us))
+        if not 0 <= when - trial.out_us <= 0.2:
+            raise deck.SimError(f"no code change at trial code {trial.code} ({trial.out_us:g} us)")
+        for wave, per_code in scales:
+            settle = max(settle, _error_lsb(t, wave, when, settled, per_code))
+        if (_at(t, cmp, when + SETTLE_CHECK_US) > LOGIC_THRESHOLD) != trial.cmp_settled:
+            settle = max(settle, abs(trial.overdrive_lsb))
+
+    band = 0.1 * scales[0][1]
     start = searches[0].start_us
     before = np.nonzero(t <= start)[0]
     reference = _at(t, vb, start)
     outside = before[np.abs(vb[before] - reference) > band]
     ready = t[outside[-1] + 1] if len(outside) else 0.0
-    return worst, start - ready
+    return Settling(settle_lsb=settle, settle_all_lsb=settle_all,
+                    start_margin_us=start - ready, decision_flips=flips,
+                    mid_level=mid_level, offset_lsb=offset, trials=trials)
 
 
 def run_held(conditions, code, name="held"):

@@ -15,7 +15,7 @@ def result(vssps_ma, done=True, err=False):
     idle = trim.Idle(stack_ma=6.0, vssps_ma=vssps_ma, pdc_mw=28.5)
     return trim.TrimResult(code=15, done=done, err=err, idle=idle, fingerprint=("0", "0"),
                            code_first=15, idle_first=idle, itrim_second_ma=1.5,
-                           settle_lsb=0.0, start_margin_us=1.0)
+                           settling=None)
 
 
 def test_idle_window_reads_the_stack_and_vss_ps_apart():
