@@ -41,8 +41,8 @@ def body(conditions):
     bench.figure("err_corner", int(fresh.err or not fresh.done))
     bench.figure("iq_fresh_ma", fresh.idle.stack_ma)
 
-    # both trims' searches: decisions, then settling near the trip and overall
-    trims = (final.settling, fresh.settling)
+    # every search of both trims: decisions, then settling near the trip and overall
+    trims = (final.settling,) if fresh is final else (final.settling, fresh.settling)
     bench.figure("decision_flips", sum(trim_.decision_flips for trim_ in trims))
     bench.figure("cmp_mid_level", sum(trim_.mid_level for trim_ in trims))
     bench.figure("cmp_offset_lsb", max(trim_.offset_lsb for trim_ in trims))
