@@ -394,7 +394,7 @@ Trim at the corner ends on code 31 (*open*)
    3, and 3 more base units brought the 25 C codes back, but the corner
    trims now reach from code 1 (ff) to 31 (ss_cold), with no spare code at
    either end. A wider span needs a larger LSB, which the quantisation share
-   of the Iq budget must then absorb. No change to the span was tried yet.
+   of the Iq budget must then absorb.
 
    The 25 C codes without mismatch are 7, 15 and 22 at ff, tt and ss, so
    the reference's resistor corners take 15 codes. Mismatch adds about 10
