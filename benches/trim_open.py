@@ -9,7 +9,8 @@ from glostack import bench, trim  # noqa: E402
 
 
 def body(conditions):
-    result = trim.run_trim(conditions, itrim_ma=0.0, name="open_trim", calibrate=False)
+    result = trim.run_trim(conditions, itrim_ma=0.0, name="open_trim", calibrate=False,
+                           judge=False)
     bench.figure("code_open", result.code)
     bench.figure("done_open", int(result.done))
     bench.figure("err_open", int(result.err))

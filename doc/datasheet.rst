@@ -49,7 +49,8 @@ Ports
        stack current can be read alone
    * - en
      - logic in
-     - Bias on
+     - Amplifier on. Low, every bias branch is off and the gate ladder is
+       open at both ends (Off state)
    * - sense_en
      - logic in
      - Replica and comparator on (from trim_sar)
@@ -175,17 +176,46 @@ Vgd and Vgs of any stacked device, and of the driver, at vps 3.3 V and full
 drive. A deep n-well junction that is forward biased at full drive would
 show as a positive well figure.
 
+The gate networks are sized so that each device carries a quarter of d4's
+swing within ±20% at ss_hot. The shares below show how far the fast corners
+move from that, where the top device's share falls and device 3's rises,
+and the driver's peak at ff_cold, which stays within the 2.0 V row but above
+the 1.8 V that the driver's feed was first aimed at.
+
 .. include:: margins.rst
 
 Layout
 ------
 
-pa_stack measures 143 by 256 um. Each stacked device is 240 fingers of 5 um
+pa_stack measures 251 by 256 um, with the ladder's switches, the head switch's drive and the off-state divider to the right of the ladder. Each stacked device is 240 fingers of 5 um
 in five rows, with source and drain collected as combs at opposite ends of
 the rows.
 
 .. image:: pa_stack_layout.png
    :alt: pa_stack layout
+
+Off state
+---------
+
+With en low the amplifier draws only leakage and its dividers' current. Every
+branch of the bias generator is off, vb_ps is pulled to ground first and the
+reference, vb_drv and the ladder follow about 60 ns later, so the driver's
+rising drain finds the stack already off. The gate ladder opens at both ends:
+an nfet at its foot and a pfet at its vps end, whose drive keeps every one of
+its devices near vps/2 and leaves the switch off while vdd is absent. An
+unswitched 1 Mohm string holds the stack's sources s2 to s4 at quarter steps
+of vps, and each gate sits on its own source through 500 kohm. The ladder's
+diodes still join the gates, which settle between the taps, and no stacked
+device sees more than about 1.2 V.
+
+The supplies may come up in either order. The off bench ramps vdd before
+vps, vps before vdd, and vps alone, with en held low, and reads each rail's
+current and the largest static Vds, Vgd and Vgs of every stacked device and
+every switch over the last windows of each transient (rows off_vdd, off_vps
+and off_stress in the table above). vps draws most of the off current: at
+3.3 V about 3.3 uA in the sources' string and 1.6 uA in the taps' string
+of the drive, and at ff_hot the devices' leakage adds the rest. When en rises the bias starts as from
+power-up (row startup).
 
 Production trim
 ---------------

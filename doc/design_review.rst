@@ -488,3 +488,156 @@ cases quote the CI run of commit bde5268.
      - Comments and perimeters corrected, the follower's well junctions
        added, and the trap replaced with the new output network.
      - The netlist rules' tests; trim at every corner.
+
+Fourth round: the headline met, the off state and the power modes
+------------------------------------------------------------------
+
+With the headline met, the design at commit 66bf785 was read again block by
+block against the kit's cards, with the waveforms of a clean-clone CI run and
+copies of the start-up deck run with en tied low (tt, ff_hot) and with vps
+switched on after vdd (ff_cold). The plan's new Power modes section was then
+worked by arithmetic on that run's figures and the kit's models. Cases 33 to
+36 broke the first draft of the low-power mode and were fixed in the plan
+before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - serious
+     - With en low the amplifier stayed on: 186 uA from vdd and 122 uA from
+       vps at tt, 314 and 385 uA at ff_hot, vb_ps at 0.17 to 0.29 V. The vb_ps
+       amplifier's output pfet held a path from vdd once s2 floated up, and
+       the gate ladder had no enable.
+     - With en low every branch of pa_bias is off: the loop amplifier's
+       internal nodes, its tail, the reference device and the cascode gates
+       are parked, and the bleed resistor of the cascode bias is opened. The
+       ladder opens at both ends. The off bench reads 1.2 uA from vdd and
+       7.4 uA from vps at ff_hot.
+     - Rows off_vdd and off_vps at every corner (off bench, both power-up
+       orders, from a transient).
+   * - 31
+     - serious
+     - trim_settle charged a full LSB to a trial 0.08 LSB from the
+       comparator's trip at ss_cold, where either decision is right, and
+       0.24 LSB to vb_ps on a trial 15 LSB from it, where none can flip.
+       What moves a code, a settling error larger than the trial's own
+       overdrive, was not measured.
+     - Each decided trial's cmp, as the synchroniser's first flop samples it
+       two clocks after the trial code, is compared with the sign of the
+       trial's settled input (rep_d against s2, scaled to LSB by its change
+       per code near the trip, with the trip moved by no more than the
+       comparator's settled levels require). The 0.1 LSB bar stays for every
+       trial within 1 LSB of the trip. A trial farther out can change its
+       decision only by a settling error larger than its overdrive, which the
+       decision count measures, so it needs no settling bar of its own. The
+       one mid-level cmp at a sampling edge in 200 dies (ff_hot) was a static
+       13% of vdd that the flop reads low, as it should. A level caught
+       mid-swing has a whole clock (1 us) to resolve in the first flop before
+       the second samples it, against resolution time constants of tens of
+       picoseconds in sky130hd flops, so no such state reaches the search.
+     - Rows trim_decision and trim_settle at every corner with 20 samples;
+       the all-trial figure settle_all_lsb is printed beside them.
+   * - 32
+     - serious
+     - Opening the ladder at its foot alone leaves g4 at vps through R4, g3
+       and g2 a diode drop or two below, and s2 following g2, so M1 and the
+       foot switch see 1.9 to 2.4 V at vps 3.3 V. The same happens when vps
+       rises before vdd.
+     - A 200 um pfet opens the ladder's vps end. Its drive is a chain from
+       vps to vss whose cascode gates sit on quiet taps of their own 2 Mohm
+       string, so no device sees more than about vps/2, and it stays off
+       while vdd is absent. An unswitched 1 Mohm string holds s2 to s4, and
+       each gate sits on its own source through 500 kohm. All of it is drawn
+       in pa_stack.
+     - Row off_stress at vps 3.3 V with vps before and after vdd (1.55 to
+       1.64 V), and the planted fault that leaves the head switch on.
+   * - 33
+     - serious
+     - The first draft of the low-power mode switched the reference device
+       from 1:20 to 1:80, which at the same DAC current puts 24 mA in the
+       stack, not 1.5 mA, and left the switched part untrimmed without a
+       budget.
+     - 1:5, or an equivalent DAC scaling; the low-power current held to
+       ±20%, with the trim run in high-power mode.
+     - The low-power mode's rows, when it is built.
+   * - 34
+     - serious
+     - A low-power gain of at least 10 dB cannot come from bias scaling: in
+       weak inversion a quarter of the current costs the stack 10 to 11 dB
+       and the driver 6 to 9 dB, leaving -1 to +3 dB at ff_hot.
+     - The mode is judged at 0 dBm available input, where it must deliver at
+       least 0 dBm.
+     - The low-power output row, when it is built.
+   * - 35
+     - serious
+     - 20 mW of DC power at 0 dBm out misses at ff_hot (20.3 to 20.9 mW with
+       the ladder and reference on), and the draft's switched capacitor at
+       rf_out lowers the stack's load and would stand 2.86 V peak.
+     - At most 22 mW; no switch at rf_out.
+     - The low-power DC power row, when it is built.
+   * - 36
+     - serious
+     - A low-power current row in its own bench repeats the final-test trim
+       100 times, 7 to 12 minutes of CI, on a run already at 31 minutes.
+     - The low-power current is read in the trim bench's held-code deck, and
+       the existing benches are brought down first (row 41).
+     - CI time on a clean clone, in the README.
+   * - 37
+     - minor
+     - The vps node looked like 1.68 - j2.72 ohm at 2.4 GHz, so about half of
+       the choke's RF current returned through the 6 ohm damping, and the
+       output network lost 0.61 dB at Psat at tt, ff_cold and ff_hot.
+     - The choke's return is 40 pF instead of 20 pF. The loss at tt is
+       0.54 dB, K holds at ff_cold and ss_cold, and the one-strip damping
+       fault is still caught.
+     - The sweep's loss_db at every corner; row stability_k.
+   * - 38
+     - minor
+     - The sweep's gain_ss_db was read at -20 dBm, where the stage already
+       expands (23.6 dB against S21's 22.0 dB at tt), and the model's
+       expansion sat on its 12 dB bound at ss_cold.
+     - The figure is named gain_low_db for what it is, the gain over the
+       three lowest levels that op1db is taken against, and S21 stays the
+       small-signal gain. The fit starts from more points and lands inside
+       its bounds at ss_cold (8.2 dB).
+     - The sweep and model benches; row model_op1db.
+   * - 39
+     - minor
+     - match_in's DC block comment gave 3.1 pF and 13 ohm; two 28 um MIMs
+       are about 3.18 pF, 21 ohm at 2.4 GHz.
+     - Comment corrected.
+     - Netlist reading.
+   * - 40
+     - minor
+     - At the fast corners the top device carried 0.18 to 0.20 of d4's swing
+       and device 3 0.29, outside the ±20% judged at ss_hot alone, and the
+       driver peaked at 1.905 V at ff_cold against the plan's 1.8 V aim.
+     - The datasheet's margins table gives each device's share and the
+       driver's peak at every corner, and says where they stand.
+     - The datasheet, generated from the CI run.
+   * - 41
+     - minor
+     - The ff overdrive decks ran twice, once for the rows at vps 3.3 V and
+       once at their own vps, also 3.3 V. The whole CI run took 31 minutes.
+     - The RF benches' final-test trim, which only has to find the code,
+       runs at the default reltol and gave the same codes on 65 dies; the
+       trim bench keeps 1e-4. The drawn stack's configuration runs beside the
+       whole amplifier's at low priority, and the faults get two cores each.
+       The duplicate ff overdrive runs stay, and are counted in the time.
+     - CI time on a clean clone, in the README.
+   * - 42
+     - minor
+     - The stack drew 49.7 mA for about 10 ns when en fell at ff_cold.
+     - The reference stopped feeding vb_drv at once, the driver's drain rose
+       within 10 ns and stepped g1 up through the interstage while vb_ps
+       still held. vb_ps is now pulled down first, and the reference, vb_drv
+       and the ladder follow an RC-delayed enable about 60 ns later. The
+       largest stack current after en falls is the settled 7.3 mA.
+     - Start-up bench at every corner.

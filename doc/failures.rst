@@ -357,7 +357,7 @@ Trim settling judged on the solver's noise
    0.0083 LSB, same codes and currents, ``signoff sim signoff/glostack.toml
    trim --corner ss_cold --samples 0``).
 
-Slow return to mid-code at ss_cold
+Slow return to mid-code at ss_cold (*open*)
    At reltol 1e-4 one corner trim in 20 at ss_cold still read 0.115 LSB
    against 0.1: its first search ended at code 28, and 1.5 us after the
    second search stepped back to 16, vb_ps and s2 sat 0.11 LSB above their
@@ -387,7 +387,14 @@ Slow return to mid-code at ss_cold
       14 (``signoff sim signoff/glostack.toml trim --corner CORNER --samples
       20 -j 2``). The vb_ps loop was not changed.
 
-Trim at the corner ends on code 31 (*open*)
+   On the design with the off-state devices in pa_bias and pa_stack, the
+   same seed draws other dies again, and in the clean-clone CI run of
+   commit 3bfb662 ss_cold sample 11 read 0.83 LSB on a trial within 1 LSB
+   of the trip, with no decision differing from its settled input at any
+   corner or sample. The item is open again (*open*), after one recorded
+   attempt, and the slow return through the vb_ps loop is the next lever.
+
+Trim at the corner ends on code 31
    In the same run the trim at ss_cold's own conditions of sample 14 ended on
    code 31 with err high (row trim_rail_corner). Aiming the first itrim at
    the stack's own 6 mA instead of the vss_ps sum raised every code by about
@@ -411,6 +418,12 @@ Trim at the corner ends on code 31 (*open*)
       0.3 mA more from vdd. Not taken, because it leaves the span short by
       about 3 codes (``signoff sim signoff/glostack.toml trim --corner tt
       --samples 20 -j 2``).
+
+   In the clean-clone CI run of commit 3bfb662, on the design with the
+   off-state devices, whose dies the same seed draws afresh, every corner
+   trim ended off the rails in all 100 samples, so the row is met there and
+   leaves the pending list. The span still keeps no three spare codes at
+   each end by design, and a new draw can reach a rail again.
 
 Stack peaks read low at 64 points a cycle
    M4's Vds peaks in a spike about 10 ps wide at each falling edge of d4, so

@@ -111,7 +111,7 @@ class TrimResult:
     code_first: int
     idle_first: Idle
     itrim_second_ma: float
-    settling: "Settling"
+    settling: "Settling | None"
 
     @property
     def stored(self):
@@ -216,8 +216,13 @@ def _code(log, index):
     return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > 0.9)
 
 
-def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, tolerance=TOLERANCE):
-    """Power up, wait, then one search (calibrate False) or the tester's two."""
+def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, tolerance=TOLERANCE,
+             judge=True):
+    """Power up, wait, then one search (calibrate False) or the tester's two.
+
+    judge False leaves out the settling and decision figures, for a search whose
+    comparator has no reference to decide on (itrim open).
+    """
     if not COSIM.exists():
         raise deck.SimError(f"{COSIM} is missing: run 'make rtl' first")
     conditions.folder.mkdir(parents=True, exist_ok=True)
@@ -238,7 +243,7 @@ write {name}.raw v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sense_en) v(sar_done)
     last = len(searches) - 1
     done = all(deck.measured(log, f"done{k}") > 0.9 for k in range(len(searches)))
     err = any(deck.measured(log, f"err{k}") > 0.9 for k in range(len(searches)))
-    settled = settling(conditions.folder / f"{name}.raw", searches, conditions.vdd)
+    settled = settling(conditions.folder / f"{name}.raw", searches, conditions.vdd) if judge else None
     return TrimResult(code=_code(log, last), done=done, err=err,
                       idle=idle_result(conditions.vdd, conditions.vps, log, last),
                       fingerprint=deck.read_fingerprint(log),

@@ -74,25 +74,44 @@ Figures from the run of .ci/run on a clean clone of commit ea63268, 2026-12-22, 
 <!-- end of results -->
 
 The drawn stack alone (signoff/pa_stack.toml, stack bench on its extraction,
-vps 3.3 V) peaks at 1.62, 1.51, 1.61, 1.68 and 1.55 V at tt, ss_hot,
-ss_cold, ff_cold and ff_hot, against 2.0 V.
+vps 3.3 V, peaks over the whole burst) peaks at 1.728 V at ff_cold against
+2.0 V (`signoff sim signoff/pa_stack.toml stack --corner ff_cold`, on the cell
+with the off-state devices).
 
-Saturated output power and PAE at ss_hot are unmet after three recorded
-attempts (Design failures, Psat and PAE at ss_hot): the p-well junctions of
-the deep n-wells across devices 2 to 4 and the damping they force cost about
-2 dB there. Every trim at final test and at each corner's own conditions
-ended off the rails (err 0), and a trim with itrim open ended with err high.
-`signoff/pending` lists every open row and part with its figure or reason,
-and CI prints it.
+Saturated output power at ss_hot, the headline corner, was 15.10 dBm at 30.3%
+PAE on the extracted core in the clean-clone run of commit 66bf785, and
+15.18 dBm at 30.9% with the 40 pF choke return and the off-state devices
+(`signoff sim signoff/glostack.toml sweep --corner ss_hot`). Three changes
+brought it up from 11.88 dBm and 17.7% (Design failures, Psat and PAE at
+ss_hot). The deep n-wells of devices 2 to 4 are held at their drains' DC
+through 11 kohm, so their junctions sit in series at RF instead of across Vds.
+match_out was rebuilt with the choke's own return capacitor, a second-harmonic
+trap at d4 and a low-pass L-section, and loses 0.53 dB at Psat there. The gate
+networks were resized, so the four devices carry 0.27, 0.25, 0.27 and 0.27 of
+d4's swing at full drive. The sweep prints the network's loss (loss_db), the
+shares (share1 to share4) and each device's DC Vds at the operating point
+(vds1_v to vds4_v).
 
-The four planted faults were caught in the same run:
+With en low the amplifier is off: the off bench reads at most 1.2 uA from vdd
+and 7.4 uA from vps (ff_hot), and at most 1.64 V on any device or switch at
+vps 3.3 V with either supply first (Off state in the datasheet).
 
-| Fault (patch in tests/faults/) | Caught by |
+Still open, with their figures in `signoff/pending`, which CI prints: the
+trim's settling at ss_cold on one trial near the trip, the gate ladder's
+current density, the g1 swing window at ff_cold, H2 and H3 at the fast
+corners, and two planted faults that no row catches.
+
+The planted faults, with the runs that showed them:
+
+| Fault (patch in tests/faults/) | Result |
 |---|---|
-| one strip of the driver's gate shunt left out (gate_shunt_half) | stability_k: least K 0.80 at ss_cold |
-| the g1 shunt capacitor drawn at the feed capacitors' size (g1_shunt_at_feed_size) | model_gain: fitted gain 12.92 dB at ss_hot |
-| err raised on code 0 only (sar_err_upper_rail) | logic_bench: 3 failed checks |
-| gate 3's capacitor drawn at gate 4's size (c3_at_c4_size, signoff/pa_stack.toml) | LVS of the drawn stack |
+| match_out's vps damping written as one strip (vps_damping_one_strip) | caught by stability_k: least K -1.6 near 0.79 GHz at ff_cold (sparam with the patch applied, 40 pF return) |
+| the interstage feed coil typed 33n for 3.3n (feed_coil_decimal) | caught by model_gain: fitted gain 13.2 dB at ss_hot and ff_hot (the fault run of the clean-clone CI of commit 66bf785) |
+| err raised on code 0 only (sar_err_upper_rail) | caught by logic_bench: 3 failed checks |
+| the ladder's head switch strapped on, so the ladder opens at its foot alone (ladder_foot_only) | caught by off_stress: 2.31 V at ff_cold (off bench with the patch applied) |
+| gate 3's capacitor drawn at gate 4's size (c3_at_c4_size, signoff/pa_stack.toml) | caught by LVS of the drawn stack |
+| one strip of the driver's gate shunt left out (gate_shunt_half) | listed miss: least K stays at 1.53 |
+| the g1 shunt capacitor drawn at the feed capacitors' size (g1_shunt_at_feed_size) | listed miss: the model's gain at ss_hot falls only to 15.04 dB |
 
 ## Commands
 
@@ -117,10 +136,11 @@ The project needs `signoff`, the sign-off command installed on this machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While
 pending rows remain, a clean run ends in SIGNOFF OPEN.
 
-On this machine (8 cores) the whole `.ci/run` on a clean clone of commit
-_______ took __ min __ s: the build and pytest __ s, `signoff run
-signoff/glostack.toml -j 10` __ min __ s (its rows ___ s, its faults ___ s),
-and `nice -n 19 signoff run signoff/pa_stack.toml`, beside it, __ min __ s.
+On this machine (8 cores) the rows of `signoff run signoff/glostack.toml -j 12`
+took 1571 s (26 min 11 s) in the clean-clone run of commit 3bfb662, before its
+faults, with `signoff run signoff/pa_stack.toml` beside it (its DRC took 723 s
+at low priority). That run was stopped during the faults, so the whole
+`.ci/run` time is not yet measured; it is above the 24 minutes aimed for.
 Run time below gives the single benches' times.
 
 ## Ports
@@ -130,8 +150,9 @@ Run time below gives the single benches' times.
 | rf_in, rf_out | RF | 50 ohm, AC-coupled on chip |
 | vdd | supply | 1.62 to 1.98 V: driver, bias, replica, comparator, logic |
 | vps | supply | 2.7 to 3.3 V: power stage through match_out, and its gate ladder |
-| vss, vss_ps | ground | vss_ps is the stack's and replica's own return, tied to vss on chip only through 78 pF |
-| en, sense_en | logic in | bias on; replica and comparator on |
+| vss, vss_ps | ground | vss_ps returns the stack, the replica and the bias's 1:20 reference device, and is tied to vss on chip only through 78 pF; with the replica off the stack's own current is 20/21 of its reading |
+| en | logic in | amplifier on; low, every bias branch is off and the gate ladder open at both ends |
+| sense_en | logic in | replica and comparator on |
 | dac4 to dac0 | logic in | trim code from trim_sar |
 | cmp | logic out | comparator decision, high when the replica is too weak |
 | itrim | analog in | reference current sunk by the tester during trim |
@@ -242,7 +263,7 @@ in a deep n-well whose n-tap ring is its own pin (w2 to w4) and reaches the
 device's drain through an 11 kohm res_high_po beside the guard ring. The
 ladder diodes 2 to 4 sit in deep n-wells tied to their own drain. Every
 p-well is tied to its device's source. The cell has one substrate net,
-vss_ps, and measures 143 by 256 um.
+vss_ps, and measures 251 by 256 um.
 
 ![pa_stack layout](doc/pa_stack_layout.png)
 
@@ -270,17 +291,18 @@ corner with that stored code held on the dac pins, as a shipped part does.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| trim | calibrated trim at final test; the code held at the corner; a calibrated trim at the corner's own conditions | code, err, stored, iq_test_ma, code_first, iq_first_ma, itrim_second_ma, iq_ps_ma (held code at the corner), pdc_q_mw, code_corner, err_corner, iq_fresh_ma, settle_lsb, start_margin_us |
+| trim | calibrated trim at final test; the code held at the corner; a calibrated trim at the corner's own conditions | code, err, stored, iq_test_ma, code_first, iq_first_ma, itrim_second_ma, iq_ps_ma (the stack's own current with the held code at the corner), iq_vssps_ma and the other vss_ps readings, tester_error_pct, pdc_q_mw, code_corner, err_corner, iq_fresh_ma, decision_flips (trials whose decision at the sampling edge differs from the sign of their settled comparator input), settle_lsb (trials within 1 LSB of the trip; settle_all_lsb for every trial), cmp_mid_level, cmp_offset_lsb, start_margin_us |
 | trim_open | one search with itrim open | code_open, done_open, err_open |
 | loop | vb_ps loop broken at the amplifier's output by double injection, stored code, mission mode | pm_deg, ugb_mhz, gm_db, dc_gain_db |
+| off | en low; vdd up before vps, vps before vdd, and vps alone, each from a transient | idd_off_ua and ips_off_ua (each rail's current, the larger over the orders), off_stress_v (largest static Vds, Vgd and Vgs of every stacked device, switch and drive device) |
 | startup | 100 us supply ramp with en high; en rising with the supplies up; en low for 2 us and high again | settle_us (the longest of the three, none when one fails), ctat_ua and ptat_ua (each reference branch after start-up) |
 | sparam | .sp from 0.1 to 10 GHz, 201 points | gain_db, s11_db, k_min, delta_max |
-| sweep | available input stepped from -20 to +5 dBm, 56 cycles a level | psat_dbm, pae_sat_pct, gain_ss_db, op1db_dbm, h2_dbc and h3_dbc at +5 dBm |
-| overdrive | 240 cycles at +5 dBm, peaks over the last 20, spectrum over the last 60 | vstress_v, vg1_peak_v, vdriver_v, well_fwd_v (largest forward bias of a deep n-well junction, 0 when all stay reverse biased), spur_dbc (largest output tone that is no harmonic of 2.4 GHz) |
+| sweep | available input stepped from -20 to +5 dBm, 56 cycles a level | psat_dbm, pae_sat_pct, gain_low_db (gain over the three lowest levels, where the stage already expands; S21 is the small-signal gain), op1db_dbm (against gain_low_db), h2_dbc and h3_dbc at +5 dBm, loss_db (match_out's loss at Psat), share1 to share4 (each device's fundamental Vds swing over d4's at +5 dBm), vds1_v to vds4_v (each device's DC Vds at the operating point) |
+| overdrive | 4 cycles with no RF, then 240 cycles at +5 dBm at 256 points a cycle, peaks over the whole burst, spectrum over the last 60 | vstress_v, vg1_peak_v, vdriver_v, well_fwd_v (largest forward bias of a deep n-well junction, 0 when all stay reverse biased), spur_dbc (largest output tone that is no harmonic of 2.4 GHz) |
 | model | the sweep's transistor run, the Verilog-A model fitted to it through the describing function, then the compiled model through the same source, levels and windows | op1db_error_db, psat_error_db, pae_error_pct, the fitted parameters (gain_db and the others in doc/model.rst), op1db_dbm and model_op1db_dbm |
 | logic (no corners) | trim_sar's self-checking testbench and its reset test in Icarus | failures, unknown_outputs |
 | flow (no corners) | the stock OpenROAD flow on trim_sar for sky130hd | violations, slack_slow_ns, slack_fast_ns |
-| stack (signoff/pa_stack.toml) | the drawn stack alone, extracted, driven through match_in, the driver and match_inter at +5 dBm, loaded by match_out and 50 ohm, vps 3.3 V | vstress_v |
+| stack (signoff/pa_stack.toml) | the drawn stack alone, extracted, driven through match_in, the driver and match_inter at +5 dBm after 4 cycles with no RF, loaded by match_out and 50 ohm, vps 3.3 V, 240 cycles with the shared settling check | vstress_v over the whole burst |
 
 The trim bench judges the search's timing on its own waveforms. trim_sar
 decides each bit on cmp as it stood two clocks after the trial code went out,
@@ -307,10 +329,9 @@ the bench prints no figure.
 
 ## Run time
 
-`make check` runs pytest, then `signoff run signoff/glostack.toml -j 10` and,
+`make check` runs pytest, then `signoff run signoff/glostack.toml -j N` (two cores for each planted fault, 12 with six) and,
 beside it at the lowest priority (`nice -n 19`), `signoff run
-signoff/pa_stack.toml`. `.ci/run` calls it as `make -j 4 check`, so the build
-steps run side by side and pytest runs beside the sign-off. signoff runs a configuration's rows first, every bench
+signoff/pa_stack.toml`. `.ci/run` calls `make check`. signoff runs a configuration's rows first, every bench
 at every corner and sample side by side, and its planted faults after them,
 each on a fifth of -j. The whole amplifier's two faults on model_gain run the
 model bench at five corners each, so -j 10 gives every fault two cores, and
