@@ -38,31 +38,29 @@ sim: venv rtl model extract
 test: venv
 	$(RUN) python3 -m pytest -q tests
 
-# The drawn stack's run is short. It runs beside the whole amplifier's at the
-# lowest priority, so it takes the cores that the latter leaves idle while its
-# faults run.
+# The drawn stack's run needs one core for its DRC (about 12 minutes) and one for
+# each corner's transient (about 4 minutes) from the start, so it runs at normal
+# priority beside the whole amplifier's, which runs at nice 10 and takes the rest.
 # signoff splits -j evenly among a run's faults, and the two model faults
-# simulate five corners each: at one core a fault they run them one after
-# another. So the whole amplifier gets two cores a fault, 10 for its five. Two
-# ngspice runs on one core took about 20% more CPU time, so 10 runs on 8 cores cost
-# the rows about 5%.
+# simulate five corners each, about 3 minutes apiece: five cores a fault run
+# them side by side. The rows then run 30 at a time on the cores left.
 LONG_CONFIG  := signoff/glostack.toml
 SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
 LONG_FAULTS  := $(shell grep -c '^\[\[fault\]\]' $(LONG_CONFIG))
-LONG_JOBS    := $(shell n=$$(nproc); f=$$(( 2 * $(LONG_FAULTS) )); echo $$(( n > f ? n : f )))
+LONG_JOBS    := $(shell n=$$(nproc); f=$$(( 5 * $(LONG_FAULTS) )); echo $$(( n > f ? n : f )))
 
 signoff: venv rtl model extract
 	@mkdir -p build/signoff
 	@( for config in $(SIDE_CONFIGS); do \
 		log=build/signoff/$$(basename $$config .toml).log; \
 		start=$$(date +%s); \
-		$(RUN) nice -n 19 signoff run $$config > $$log 2>&1; status=$$?; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s at low priority" >> $$log; \
+		$(RUN) signoff run $$config > $$log 2>&1; status=$$?; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s" >> $$log; \
 		[ $$status -eq 0 ] || exit 1; \
 	done ) & side=$$!; \
-	echo "== signoff run $(LONG_CONFIG) -j $(LONG_JOBS)"; \
+	echo "== signoff run $(LONG_CONFIG) -j $(LONG_JOBS) at nice 10"; \
 	start=$$(date +%s); \
-	$(RUN) signoff run $(LONG_CONFIG) -j $(LONG_JOBS); long=$$?; \
+	$(RUN) nice -n 10 signoff run $(LONG_CONFIG) -j $(LONG_JOBS); long=$$?; \
 	echo "== $(LONG_CONFIG) took $$(( $$(date +%s) - start )) s"; \
 	wait $$side; others=$$?; \
 	for config in $(SIDE_CONFIGS); do \

@@ -357,7 +357,7 @@ Trim settling judged on the solver's noise
    0.0083 LSB, same codes and currents, ``signoff sim signoff/glostack.toml
    trim --corner ss_cold --samples 0``).
 
-Slow return to mid-code at ss_cold (*open*)
+Slow return to mid-code at ss_cold
    At reltol 1e-4 one corner trim in 20 at ss_cold still read 0.115 LSB
    against 0.1: its first search ended at code 28, and 1.5 us after the
    second search stepped back to 16, vb_ps and s2 sat 0.11 LSB above their
@@ -391,8 +391,25 @@ Slow return to mid-code at ss_cold (*open*)
    same seed draws other dies again, and in the clean-clone CI run of
    commit 3bfb662 ss_cold sample 11 read 0.83 LSB on a trial within 1 LSB
    of the trip, with no decision differing from its settled input at any
-   corner or sample. The item is open again (*open*), after one recorded
-   attempt, and the slow return through the vb_ps loop is the next lever.
+   corner or sample. The item was open again after one recorded attempt.
+
+   2. The die of sample 11 rerun with the trim deck under the second-order
+      Gear rule at the default reltol of 1e-3, in place of the trapezoidal
+      rule at 1e-4, gives the same codes (28 at final test, 30 at the
+      corner) and reads 0.0003 LSB on the trials near the trip. Event by
+      event, the trapezoidal deck of the CI run read 0.2 to 0.83 LSB on vb_ps
+      and s2 1.5 us after every code change of the corner trim, and the Gear
+      deck 0.0000 to 0.0003 LSB, except after the 12-code step back to 16 at
+      the second search's start, which reads 6.69 LSB in both: that slow
+      return is the loop's own, and its trial lies 15.9 LSB from the trip,
+      where the decision row judges it. The rest was the trapezoidal rule's
+      own slowly decaying step-to-step wiggle on the bias nodes, which its
+      time points followed. All 11 samples run at ss_cold read at most
+      0.0019 LSB near the trip (``signoff sim signoff/glostack.toml trim
+      --corner ss_cold --samples 11 -j 6``; the trapezoidal figures read from
+      the CI run's raw files with the same judge). Every trim deck now runs
+      under Gear at 1e-3, in half the trapezoidal deck's time. The vb_ps loop
+      is unchanged, and the 0.1 LSB bar stands.
 
 Trim at the corner ends on code 31
    In the same run the trim at ss_cold's own conditions of sample 14 ended on

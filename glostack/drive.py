@@ -103,9 +103,12 @@ def run(conditions, code, levels_dbm, cycles_per_level, name, nodes=ALL_NODES,
                      + [f"i({source})" for source in dict.fromkeys(currents)])
     body = deck.mission(conditions, code,
                         stepped_ports(levels_dbm, cycles_per_level, quiet_cycles))
+    # Only the written vectors are kept in memory: the whole netlist's would take
+    # several hundred MB a run.
     control = f"""op
 print i(vmps)
 {deck.fingerprint_lines()}
+save {saved}
 tran {step:.10e} {stop:.10e} 0 {step:.10e}
 write {name}.raw {saved}"""
     text = deck.build(conditions, f"glostack {name} at {conditions.name}", body, control)

@@ -49,15 +49,21 @@ MID_HIGH = 0.9
 # trials judged on settling; those further from the trip on their decision
 NEAR_TRIP_LSB = 1.0
 
-# The settling check reads vb_ps and s2 to 0.1 LSB, about 80 uV at ss_cold. At
-# ngspice's default reltol of 1e-3 the solver's own wiggle reached 0.16 LSB there;
-# 1e-4 leaves about 0.006 LSB and doubles the deck's run time.
-TOLERANCE = ".option reltol=1e-4"
+# The settling check reads vb_ps and s2 to 0.1 LSB, about 80 uV at ss_cold. The
+# trapezoidal rule at ngspice's default reltol of 1e-3 left a wiggle of its own of
+# up to 0.16 LSB there, and 0.0013 LSB at tt at 1e-4. The second-order Gear rule
+# damps that wiggle: at tt it read 0.00016 LSB at both 1e-3 and 1e-4, with the
+# same codes and currents as the trapezoidal deck at 1e-4, in half its time.
+# Gear's damping at coarse steps also damps a real oscillation, so this deck
+# judges no stability: the S-parameter and loop rows do. Every trim deck, the
+# trim bench's and the RF benches' final-test trims alike, runs at this setting.
+TOLERANCE = ".option method=gear reltol=1e-3"
 
-# The RF benches take only the stored code from their final-test trim, which the
-# default reltol finds in about half the time. It gave the 1e-4 deck's codes at
-# every corner and over mismatch samples.
-CODE_TOLERANCE = ".option reltol=1e-3"
+# A trim deck takes about 9000 accepted time points at tt, most of them in the
+# 50 ns after each code change. One that needs ten times as many is not
+# settling, or oscillates at trapezoidal steps, and is stopped there: ngspice
+# reports the run interrupted, which deck.run raises.
+POINT_LIMIT = 100000
 
 
 @dataclass
@@ -232,7 +238,8 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, toleran
     body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=f"{RAMP_US:g}u"),
                       deck.rf_ports(), tester, tolerance])
     measures = "\n".join(_search_measures(k, s) for k, s in enumerate(searches))
-    control = f"""tran 10n {stop + 0.1:g}u 0 50n
+    control = f"""stop after {POINT_LIMIT}
+tran 10n {stop + 0.1:g}u 0 50n
 {measures}
 meas tran itrim_second find v(level) at={searches[-1].done_us}u
 {deck.fingerprint_lines()}
@@ -509,7 +516,8 @@ def run_held(conditions, code, name="held"):
         deck.held_code(code),
         deck.no_trim_pins(),
     ])
-    control = f"""tran 10n {stop}u 0 50n
+    control = f"""stop after {POINT_LIMIT}
+tran 10n {stop}u 0 50n
 {_idle_measures("_held", stop)}
 {deck.fingerprint_lines()}"""
     text = deck.build(conditions, f"glostack held code {code} at {conditions.name}",
@@ -525,8 +533,7 @@ def final_test_code(conditions):
     Raises when the tester would store no code: a search that did not finish
     or ended on a rail, or 20/21 of the vss_ps reading outside the screen.
     """
-    result = run_trim(conditions.at_final_test(), name="final_test_trim",
-                      tolerance=CODE_TOLERANCE)
+    result = run_trim(conditions.at_final_test(), name="final_test_trim")
     if not result.stored:
         raise deck.SimError(f"final-test trim not stored: done {result.done}, "
                             f"err {result.err}, code {result.code}, "

@@ -27,19 +27,44 @@ def decks(tmp_path, monkeypatch):
     return conditions, written
 
 
-def test_trim_bench_decks_run_at_the_settling_tolerance(decks):
+def test_trim_bench_decks_run_gear_at_the_default_reltol(decks):
     conditions, written = decks
     with pytest.raises(Stop):
         trim.run_trim(conditions.at_final_test(), name="final_test_trim")
-    assert ".option reltol=1e-4" in written["final_test_trim"].splitlines()
-    assert "reltol=1e-3" not in written["final_test_trim"]
+    lines = written["final_test_trim"].splitlines()
+    assert ".option method=gear reltol=1e-3" in lines
+    assert "reltol=1e-4" not in written["final_test_trim"]
 
 
-def test_rf_benches_final_test_trim_runs_at_the_default_tolerance(decks):
+def test_rf_benches_final_test_trim_is_the_trim_bench_deck(decks):
     conditions, written = decks
     with pytest.raises(Stop):
         trim.final_test_code(conditions)
-    text = written["final_test_trim"]
-    assert ".option reltol=1e-3" in text.splitlines()
-    assert "reltol=1e-4" not in text
-    assert ".temp 25" in text.splitlines()
+    rf_bench = written.pop("final_test_trim")
+    with pytest.raises(Stop):
+        trim.run_trim(conditions.at_final_test(), name="final_test_trim")
+    assert rf_bench == written["final_test_trim"]
+    assert ".temp 25" in rf_bench.splitlines()
+
+
+def test_trim_deck_stops_at_its_point_limit_before_the_transient(decks):
+    conditions, written = decks
+    with pytest.raises(Stop):
+        trim.run_trim(conditions.at_final_test(), name="final_test_trim")
+    lines = written["final_test_trim"].splitlines()
+    stop = lines.index(f"stop after {trim.POINT_LIMIT}")
+    tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert stop < tran
+    assert trim.POINT_LIMIT == 100000
+
+
+def test_interrupted_run_raises(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "1 : condition met: stop  after 100000\ntran simulation interrupted\n"
+
+    monkeypatch.setattr(deck.subprocess, "run", lambda *args, **kwargs: Done())
+    conditions = deck.Conditions(name="tt", header=tmp_path / "h", netlist=tmp_path / "n",
+                                 folder=tmp_path / "run", temp=25.0, vdd=1.8, vps=3.0, seed="")
+    with pytest.raises(deck.SimError, match="interrupted"):
+        deck.run(conditions, "final_test_trim", "* deck\n")
