@@ -43,7 +43,7 @@ test: venv
 # priority beside the whole amplifier's, which runs at nice 10 and takes the rest.
 # signoff splits -j evenly among a run's faults, and the two model faults
 # simulate five corners each, about 3 minutes apiece: five cores a fault run
-# them side by side. The rows then run 30 at a time on the cores left.
+# them side by side. The rows then run that many at a time on the cores left.
 LONG_CONFIG  := signoff/glostack.toml
 SIDE_CONFIGS := $(filter-out $(LONG_CONFIG),$(CONFIGS))
 LONG_FAULTS  := $(shell grep -c '^\[\[fault\]\]' $(LONG_CONFIG))

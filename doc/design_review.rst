@@ -626,11 +626,14 @@ before any of it was built.
      - minor
      - The ff overdrive decks ran twice, once for the rows at vps 3.3 V and
        once at their own vps, also 3.3 V. The whole CI run took 31 minutes.
-     - The RF benches' final-test trim, which only has to find the code,
-       runs at the default reltol and gave the same codes on 65 dies; the
-       trim bench keeps 1e-4. The drawn stack's configuration runs beside the
-       whole amplifier's at low priority, and the faults get two cores each.
-       The duplicate ff overdrive runs stay, and are counted in the time.
+     - Every trim deck runs under the Gear rule at the default reltol, in
+       half the time of the trapezoidal deck at 1e-4, with the same codes and
+       without the trapezoidal rule's own wiggle on the settling figures; the
+       RF benches' final-test trim is the trim bench's deck. The RF decks keep
+       only the vectors they write. The drawn stack's configuration runs
+       beside the whole amplifier's at normal priority, the latter at nice 10
+       with five cores for each fault. The duplicate ff overdrive runs stay,
+       and are counted in the time.
      - CI time on a clean clone, in the README.
    * - 42
      - minor

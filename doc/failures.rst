@@ -707,3 +707,53 @@ Stage current with no drive near zero
    flattens in saturation. Both rails' currents with no drive are now read at
    the transient's operating point, and only the rise is fitted, with y^2 and
    y^4 terms of either sign for the flat top.
+
+Planted feed-coil slip ran out of time in CI
+   In the CI run of commit ec33479 the planted fault that types the
+   interstage feed coil as 33 nH ended in an error, not a catch: at tt the
+   model bench had not finished after 30 minutes. With the slip the
+   amplifier is unstable below the band: an S-parameter deck at the stored
+   code gives a least K of -0.42 at 0.69 GHz and a |S22| of 3.3 at 0.71 GHz
+   at tt (against 2.26 without the slip). In the trim deck, which then ran
+   under the trapezoidal rule, the second search's first trial set off an
+   oscillation of about 725 MHz with 5.2 V peak to peak at rf_out, which the
+   solver followed at about 10 ps a step, taking 3.7 GB before the time-out
+   (the fault's trim deck rerun to 38 us: 49671 points in 117 s, all of them
+   after 37.5 us). The S-parameter and loop rows judge stability, not the
+   trim deck, so the trim decks now run under the Gear rule, whose damping
+   at coarse steps does not follow that oscillation; with the slip the model
+   bench then runs in 3 minutes a corner and reads 13.21 dB (ss_hot) and
+   13.35 dB (ff_hot), against 15.46 dB at tt (``signoff sim
+   signoff/glostack.toml model`` in a copy with the patch applied). Every
+   trim deck also stops at 100000 accepted time points, ten times its
+   count at tt, so a deck that does not settle fails in minutes.
+
+   In the clean-clone CI run of commit 5010781 the fault ran in minutes,
+   but at ss_cold, where K falls to -0.86 at 0.66 GHz, the sweep's lowest
+   level never settled (its output power moved 0.216 dB between the halves
+   of its window), so the model bench gave no figure there and the fault
+   counted as not caught (*open*). The same slip is now also planted against
+   stability_k (feed_coil_decimal_stability), which it takes below 1 at all
+   five corners (-0.86 to 0.09, sparam with the patch applied).
+
+Planted faults on the model's gain (*open*)
+   The specification asks for one planted circuit fault that moves a figure
+   of the model. The two on model_gain both miss it now: the feed coil's
+   decimal slip errs at ss_cold (above), and the g1 shunt drawn at the feed
+   capacitors' size leaves the fitted gain at 15.04 dB. Two further slips
+   were planted in copies and run through the model bench at all five
+   corners (``signoff sim signoff/glostack.toml model --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5``):
+
+   1. The feed coil typed 33 nH (the existing fault): 13.21 dB at ss_hot,
+      no figure at ss_cold.
+   2. The driver's two gate-shunt resistors drawn 0.3 um long instead of
+      3.0 (about 38 ohm instead of 113): the fitted gain fell from 25.3 to
+      18.7 dB at tt and to 15.24 dB at ff_hot, above the row.
+   3. The driver typed 16 um wide instead of 160 with its 32 fingers: the
+      amplifier no longer compresses within the sweep at tt, and the fit
+      fails at ss_cold and ff_cold, so no corner gives a figure.
+
+   Neither of the last two was added to the suite: each model-bench fault
+   costs about two minutes of the CI run, and neither is caught. No other
+   slip was tried.

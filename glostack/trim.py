@@ -173,7 +173,7 @@ def _tester(searches, itrim_ma, calibrate):
         "* clock edge into 0-X-1, which Icarus counts as two rising edges.",
         "aadc [clk_a rst_a start_a load_a code_a code_a code_a code_a code_a cmp] "
         "[dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] adcb",
-        ".model adcb adc_bridge in_low=0.9 in_high=0.9",
+        f".model adcb adc_bridge in_low={LOGIC_THRESHOLD:g} in_high={LOGIC_THRESHOLD:g}",
         "asar [dclk drst dstart dload dc4 dc3 dc2 dc1 dc0 dcmp] "
         "[dd4 dd3 dd2 dd1 dd0 dsen ddone derr] sarm",
         f'.model sarm d_cosim simulation="ivlng" sim_args=["{COSIM_LOCAL}"]',
@@ -219,7 +219,7 @@ def _search_measures(index, search):
 
 
 def _code(log, index):
-    return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > 0.9)
+    return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > LOGIC_THRESHOLD)
 
 
 def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, tolerance=TOLERANCE,
@@ -248,8 +248,8 @@ write {name}.raw v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sense_en) v(sar_done)
     log = deck.run(conditions, name, text)
 
     last = len(searches) - 1
-    done = all(deck.measured(log, f"done{k}") > 0.9 for k in range(len(searches)))
-    err = any(deck.measured(log, f"err{k}") > 0.9 for k in range(len(searches)))
+    done = all(deck.measured(log, f"done{k}") > LOGIC_THRESHOLD for k in range(len(searches)))
+    err = any(deck.measured(log, f"err{k}") > LOGIC_THRESHOLD for k in range(len(searches)))
     settled = settling(conditions.folder / f"{name}.raw", searches, conditions.vdd) if judge else None
     return TrimResult(code=_code(log, last), done=done, err=err,
                       idle=idle_result(conditions.vdd, conditions.vps, log, last),
