@@ -284,8 +284,8 @@ The trim aims the four stacked devices' own current at 6 mA. The first
 itrim is 6 mA over the replica ratio of 4, plus half an LSB: 6 mA / 4 x
 1.0075 = 1.511 mA. The tester reads vss_ps, which also returns the bias's
 1:20 reference device (about 0.3 mA), so it takes the stack's current as
-20/21 of its reading. In the trim bench's 100 dies that estimate stayed within
-0.41% of the stack's own current. The itrim pin feeds the replica's drain
+20/21 of its reading. In the trim bench's 101 dies of the run of .ci/run on a clean clone of
+commit 0bb838d that estimate stayed within 0.38% of the stack's own current. The itrim pin feeds the replica's drain
 (rep_d) through a long-channel pfet mirror from vdd, so rep_d never rises
 above vdd. The pin voltage under the sink was last read (0.59 to 0.64 V for
 1.39 to 1.46 mA) from reruns of three final-test trim decks of the run of

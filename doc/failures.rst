@@ -740,7 +740,8 @@ Planted faults on the model's gain (*open*)
    The specification asks for one planted circuit fault that moves a figure
    of the model. The two on model_gain both miss it now: the feed coil's
    decimal slip errs at ss_cold (above), and the g1 shunt drawn at the feed
-   capacitors' size leaves the fitted gain at 15.04 dB. Two further slips
+   capacitors' size leaves the fitted gain at 15.08 dB (the CI run of commit
+   0bb838d). Two further slips
    were planted in copies and run through the model bench at all five
    corners (``signoff sim signoff/glostack.toml model --corner
    tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 5``):
@@ -757,3 +758,32 @@ Planted faults on the model's gain (*open*)
    Neither of the last two was added to the suite: each model-bench fault
    costs about two minutes of the CI run, and neither is caught. No other
    slip was tried.
+
+CI run time above 24 minutes (*open*)
+   The plan keeps the clean-clone ``.ci/run`` at about 24 minutes on 8
+   cores, so that the low-power mode fits under the specification's 30.
+   The run of commit ec33479 took 3300 s, 1800 s of it a planted fault's
+   time-out (Planted feed-coil slip ran out of time in CI), and its rows
+   alone 1456 s.
+
+   1. The RF benches' final-test trim at the default reltol, the two
+      configurations side by side with the drawn stack's at nice 19, and two
+      cores a fault: the rows of commit 3bfb662 took 1571 s at -j 12, and
+      the drawn stack's DRC, starved at low priority, 723 s.
+   2. Every trim deck under the Gear rule at the default reltol (half the
+      time of the trapezoidal deck at 1e-4), the RF decks keeping only their
+      written vectors, the drawn stack at normal priority beside the whole
+      amplifier's at nice 10 with five cores a fault: 1565 s for the whole
+      run of commit 0bb838d (rows 1261 s, seven faults 270 s, the drawn
+      stack 254 s beside them; README, Run time).
+
+   The rows are CPU-bound, and two thirds of their bench-seconds are trims.
+   Of the trim deck's 9000 time points at tt, about 6000 follow the twelve
+   code changes: the DAC switches' edges, the output network ringing after
+   the stack's current step, and the comparator's edge, each physical. A
+   larger maximum step (250 ns), slower clock edges (10 ns) or slower DAC
+   drive edges (3 ns) each saved 3 to 7% of the points (the deck at tt, run
+   from a copy), and none was taken. The decks that repeat across run
+   folders, the final-test trims that ss_hot and ss_cold share die by die
+   and that every RF bench runs again, stay, because no bench reads another
+   bench's result.
