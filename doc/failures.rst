@@ -475,6 +475,13 @@ KLU aborts the open-itrim trim
    --corner tt --samples 0``, with and without the option). Every deck stays
    on Sparse 1.3.
 
+   Tried again on the trim decks under the Gear rule and on the RF decks'
+   transients: at tt the sweep bench gave the same figures in 90 s against
+   112 s and the model bench the same fit, but the corner trim of ss_cold
+   sample 4 stopped at 31.5 us with "timestep too small" (``signoff sim
+   signoff/glostack.toml trim --corner ss_cold --samples 5 -j 3``), so KLU
+   was left out again.
+
 Spur window blind near each harmonic
    The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins
    are 40 MHz apart, and it skips the three bins at DC and at each harmonic.
@@ -783,7 +790,9 @@ CI run time above 24 minutes (*open*)
    the stack's current step, and the comparator's edge, each physical. A
    larger maximum step (250 ns), slower clock edges (10 ns) or slower DAC
    drive edges (3 ns) each saved 3 to 7% of the points (the deck at tt, run
-   from a copy), and none was taken. The decks that repeat across run
+   from a copy), and none was taken. KLU in place of Sparse 1.3 cut the
+   sweep bench by a fifth but stopped a corner trim (KLU aborts the
+   open-itrim trim), and was left out. The decks that repeat across run
    folders, the final-test trims that ss_hot and ss_cold share die by die
    and that every RF bench runs again, stay, because no bench reads another
    bench's result.
