@@ -102,7 +102,8 @@ Still open, with their figures in `signoff/pending`, which CI prints: the
 gate ladder's current density, the g1 swing window at ff_cold, H2 and H3 at
 the fast corners, the trim span's spare codes (one at each end, where the
 plan asks for three), three planted faults that no row catches, and with them
-the specification's planted circuit fault that moves a figure of the model.
+the specification's planted circuit fault that moves a figure of the model,
+and the CI run's time (26 min 5 s against the 24 minutes aimed for).
 
 The planted faults, with the runs that showed them (the fault runs of the clean-clone `.ci/run` of commit 0bb838d):
 
