@@ -222,7 +222,7 @@ def _code(log, index):
     return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > LOGIC_THRESHOLD)
 
 
-def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, tolerance=TOLERANCE,
+def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True,
              judge=True):
     """Power up, wait, then one search (calibrate False) or the tester's two.
 
@@ -236,7 +236,7 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True, toleran
     searches = timeline(2 if calibrate else 1)
     tester, stop = _tester(searches, itrim_ma, calibrate)
     body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=f"{RAMP_US:g}u"),
-                      deck.rf_ports(), tester, tolerance])
+                      deck.rf_ports(), tester, TOLERANCE])
     measures = "\n".join(_search_measures(k, s) for k, s in enumerate(searches))
     control = f"""stop after {POINT_LIMIT}
 tran 10n {stop + 0.1:g}u 0 50n
