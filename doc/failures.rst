@@ -782,7 +782,10 @@ CI run time above 24 minutes (*open*)
       written vectors, the drawn stack at normal priority beside the whole
       amplifier's at nice 10 with five cores a fault: 1565 s for the whole
       run of commit 0bb838d (rows 1261 s, seven faults 270 s, the drawn
-      stack 254 s beside them; README, Run time).
+      stack 254 s beside them; README, Run time). The same decks in the
+      clean-clone run of commit 247eced, with nothing else on the machine,
+      took 2001 s (rows 1669 s, faults 295 s), above the specification's 30
+      minutes too.
 
    The rows are CPU-bound, and two thirds of their bench-seconds are trims.
    Of the trim deck's 9000 time points at tt, about 6000 follow the twelve
