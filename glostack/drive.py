@@ -52,6 +52,14 @@ ALL_NODES = PORT_NODES + (G1,) + STACK_GATES + STACK_NODES + DRIVER_NODES \
 SWEEP_NODES = PORT_NODES + STACK_GATES + STACK_NODES
 
 
+# The RF transients run on KLU in place of Sparse 1.3. At every corner the sweep,
+# overdrive and model benches gave the same figures to 3e-6 in 12 to 17% less
+# time. The trim decks stay on Sparse 1.3: under KLU a corner trim at ss_cold
+# stopped with "timestep too small" (Design failures, KLU aborts the open-itrim
+# trim).
+SOLVER = ".option klu"
+
+
 def source_peak(p_avail_dbm):
     """Open-circuit peak of a 50 ohm source with this available power."""
     return math.sqrt(8.0 * deck.R_SOURCE * 1e-3 * 10 ** (p_avail_dbm / 10.0))
@@ -101,8 +109,9 @@ def run(conditions, code, levels_dbm, cycles_per_level, name, nodes=ALL_NODES,
     step = PERIOD / steps_per_cycle
     saved = " ".join([f"v({n})" for n in dict.fromkeys(nodes)]
                      + [f"i({source})" for source in dict.fromkeys(currents)])
-    body = deck.mission(conditions, code,
-                        stepped_ports(levels_dbm, cycles_per_level, quiet_cycles))
+    body = "\n".join([deck.mission(conditions, code,
+                                    stepped_ports(levels_dbm, cycles_per_level, quiet_cycles)),
+                       SOLVER])
     # Only the written vectors are kept in memory: the whole netlist's would take
     # several hundred MB a run.
     control = f"""op

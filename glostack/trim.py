@@ -54,10 +54,16 @@ NEAR_TRIP_LSB = 1.0
 # up to 0.16 LSB there, and 0.0013 LSB at tt at 1e-4. The second-order Gear rule
 # damps that wiggle: at tt it read 0.00016 LSB at both 1e-3 and 1e-4, with the
 # same codes and currents as the trapezoidal deck at 1e-4, in half its time.
-# Gear's damping at coarse steps also damps a real oscillation, so this deck
-# judges no stability: the S-parameter and loop rows do. Every trim deck, the
-# trim bench's and the RF benches' final-test trims alike, runs at this setting.
-TOLERANCE = ".option method=gear reltol=1e-3"
+# Between code changes the step is set by the vb_ps loop's own ringing, near
+# 40 MHz, which Gear's truncation check follows at reltol 1e-3 in steps of
+# about 1 ns. At 3e-3 the ss_cold corner trim gave the same codes, the same
+# idle currents to seven digits and the same settling figures to 1e-5 LSB as
+# at 1e-3, in 42% less time (Design failures, CI run time above 24 minutes).
+# Gear's damping at coarse steps also damps a real oscillation, so these decks
+# judge no stability: the S-parameter and loop rows do. Every trim deck, the
+# trim bench's and the RF benches' final-test trims alike, and the held-code
+# deck run at this setting.
+TOLERANCE = ".option method=gear reltol=3e-3"
 
 # A trim deck takes about 9000 accepted time points at tt, most of them in the
 # 50 ns after each code change. One that needs ten times as many is not
@@ -222,6 +228,16 @@ def _code(log, index):
     return sum(1 << k for k in range(5) if deck.measured(log, f"b{index}_{k}") > LOGIC_THRESHOLD)
 
 
+# What a trim deck writes for the settling and decision figures, and what its
+# measures read besides. Only these vectors are kept: the whole netlist's take
+# about 100 MB a trim and a tenth of its time.
+WRITTEN = tuple(f"v(sar{k})" for k in range(4, -1, -1)) + (
+    "v(sense_en)", "v(sar_done)", "v(cmp)", "v(xdut.vb_ps)", "v(xdut.rep_d)", "v(xdut.s2)",
+    "i(vmps)")
+MEASURED = ("v(sar_err)", "v(level)") + tuple(
+    f"i({source})" for name, source in IDLE_SOURCES if source != "vmps")
+
+
 def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True,
              judge=True):
     """Power up, wait, then one search (calibrate False) or the tester's two.
@@ -239,11 +255,12 @@ def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True,
                       deck.rf_ports(), tester, TOLERANCE])
     measures = "\n".join(_search_measures(k, s) for k, s in enumerate(searches))
     control = f"""stop after {POINT_LIMIT}
+save {" ".join(WRITTEN + MEASURED)}
 tran 10n {stop + 0.1:g}u 0 50n
 {measures}
 meas tran itrim_second find v(level) at={searches[-1].done_us}u
 {deck.fingerprint_lines()}
-write {name}.raw v(sar4) v(sar3) v(sar2) v(sar1) v(sar0) v(sense_en) v(sar_done) v(cmp) v(xdut.vb_ps) v(xdut.rep_d) v(xdut.s2) i(vmps)"""
+write {name}.raw {" ".join(WRITTEN)}"""
     text = deck.build(conditions, f"glostack trim at {conditions.name}", body, control)
     log = deck.run(conditions, name, text)
 
@@ -515,8 +532,11 @@ def run_held(conditions, code, name="held"):
         deck.rf_ports(),
         deck.held_code(code),
         deck.no_trim_pins(),
+        TOLERANCE,
     ])
+    saved = " ".join(f"i({source})" for _, source in IDLE_SOURCES)
     control = f"""stop after {POINT_LIMIT}
+save {saved}
 tran 10n {stop}u 0 50n
 {_idle_measures("_held", stop)}
 {deck.fingerprint_lines()}"""

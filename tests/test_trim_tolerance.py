@@ -1,6 +1,6 @@
 import pytest
 
-from glostack import deck, trim
+from glostack import deck, drive, trim
 
 
 class Stop(Exception):
@@ -27,13 +27,38 @@ def decks(tmp_path, monkeypatch):
     return conditions, written
 
 
-def test_trim_bench_decks_run_gear_at_the_default_reltol(decks):
+def test_trim_bench_decks_run_gear_at_reltol_3e_3(decks):
     conditions, written = decks
     with pytest.raises(Stop):
         trim.run_trim(conditions.at_final_test(), name="final_test_trim")
-    lines = written["final_test_trim"].splitlines()
-    assert ".option method=gear reltol=1e-3" in lines
-    assert "reltol=1e-4" not in written["final_test_trim"]
+    with pytest.raises(Stop):
+        trim.run_held(conditions, 15)
+    for name in ("final_test_trim", "held"):
+        lines = written[name].splitlines()
+        assert ".option method=gear reltol=3e-3" in lines
+        assert "reltol=1e-4" not in written[name]
+
+
+def test_trim_decks_keep_what_they_write_and_measure(decks):
+    conditions, written = decks
+    with pytest.raises(Stop):
+        trim.run_trim(conditions.at_final_test(), name="final_test_trim")
+    with pytest.raises(Stop):
+        trim.run_held(conditions, 15)
+    for name in ("final_test_trim", "held"):
+        lines = written[name].splitlines()
+        save = next(line for line in lines if line.startswith("save "))
+        kept = set(save.split()[1:])
+        tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+        assert lines.index(save) < tran
+        for line in lines[tran + 1:]:
+            words = line.replace("=", " ").split()
+            if words and words[0] == "write":
+                assert set(words[2:]) <= kept
+            for probe in ("v(", "i("):
+                for word in words:
+                    if word.startswith(probe):
+                        assert word in kept, f"{name}: {word} is measured but not kept"
 
 
 def test_rf_benches_final_test_trim_is_the_trim_bench_deck(decks):
@@ -68,3 +93,14 @@ def test_interrupted_run_raises(tmp_path, monkeypatch):
                                  folder=tmp_path / "run", temp=25.0, vdd=1.8, vps=3.0, seed="")
     with pytest.raises(deck.SimError, match="interrupted"):
         deck.run(conditions, "final_test_trim", "* deck\n")
+
+
+def test_rf_transients_run_on_klu_and_trims_on_sparse(decks, monkeypatch):
+    conditions, written = decks
+    monkeypatch.setattr(conditions.__class__, "header_text", lambda self: ".temp 25\n")
+    with pytest.raises(Stop):
+        drive.run(conditions, 15, [-20, 0], 4, "sweep")
+    assert ".option klu" in written["sweep"].splitlines()
+    with pytest.raises(Stop):
+        trim.run_trim(conditions.at_final_test(), name="final_test_trim")
+    assert ".option klu" not in written["final_test_trim"].splitlines()
