@@ -435,6 +435,23 @@ Trim at the corner ends on code 31
       0.3 mA more from vdd. Not taken, because it leaves the span short by
       about 3 codes (``signoff sim signoff/glostack.toml trim --corner tt
       --samples 20 -j 2``).
+   3. Reference device at 1:5 (24 pairs of fingers) with every DAC unit
+      four times as wide, the tester's reading scaled by 5/6 instead of
+      20/21, in a copy: the 25 C codes at tt ran from 12 to 19 with sigma
+      1.79 codes, no narrower than at 1:10, for 1.6 mW more from vdd
+      (31.6 mW at tt without mismatch), and the start margin fell from
+      6.6 to 2.8 us as the larger reference device slowed the vb_ps loop
+      (``signoff sim signoff/glostack.toml trim --corner tt --samples 20
+      -j 8``). What is left of the spread is the master's and the
+      replica's mismatch, which no larger reference device removes. Not
+      taken.
+
+   The span that three spare codes at each end need cannot be had from a
+   linear 5-bit DAC whose LSB stays within 2% of 6 mA: with the LSB at 2%
+   at the lowest code used, 31 codes span 1.6 to 1 against the 1.65 to 1
+   that the process spread of the reference's resistor, 20 samples of
+   mismatch and the corners' own conditions take. The row stays unmet
+   after three recorded attempts.
 
    In the clean-clone CI run of commit 3bfb662, on the design with the
    off-state devices, whose dies the same seed draws afresh, every corner

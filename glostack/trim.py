@@ -65,10 +65,10 @@ NEAR_TRIP_LSB = 1.0
 # deck run at this setting.
 TOLERANCE = ".option method=gear reltol=3e-3"
 
-# A trim deck takes about 9000 accepted time points at tt, most of them in the
-# 50 ns after each code change. One that needs ten times as many is not
-# settling, or oscillates at trapezoidal steps, and is stopped there: ngspice
-# reports the run interrupted, which deck.run raises.
+# A trim deck takes about 6000 accepted time points at tt and 7000 at ss_cold,
+# most of them in the 500 ns after each code change. One that needs over ten
+# times as many is not settling, or oscillates at the steps it takes, and is
+# stopped there: ngspice reports the run interrupted, which deck.run raises.
 POINT_LIMIT = 100000
 
 
