@@ -38,10 +38,9 @@ sim: venv rtl model extract
 test: venv
 	$(RUN) python3 -m pytest -q tests
 
-# The drawn stack's run needs one core for each corner's transient (about 4
-# minutes) from the start, and its DRC starved for 12 minutes at nice 19, so it
-# runs at normal priority beside the whole amplifier's, which runs at nice 10 and
-# takes the rest.
+# The drawn stack's run is short (DRC, LVS and five transients of about 15 s),
+# and its DRC starved for 12 minutes at nice 19, so it runs at normal priority
+# beside the whole amplifier's, which runs at nice 10 and takes the rest.
 # signoff splits -j evenly among a run's faults, and the two model faults
 # simulate five corners each, about 3 minutes apiece: five cores a fault run
 # them side by side. The rows then run that many at a time on the cores left.
