@@ -101,7 +101,7 @@ layout-png: layout
 # Magic's extraction gives every finger its own device; the whole amplifier's
 # benches simulate it with the parallel fingers merged, which is 5 times faster
 extract: layout
-	signoff extract signoff/pa_stack.toml pa_stack
+	signoff extract signoff/pa_stack.toml pa_stack -D extracted=
 	python3 layout/merge_fingers.py build/extracted/pa_stack.spice build/extracted/pa_stack.merged.spice
 
 # held current at the final-test code against temperature and each supply, outside CI
