@@ -626,14 +626,16 @@ before any of it was built.
      - minor
      - The ff overdrive decks ran twice, once for the rows at vps 3.3 V and
        once at their own vps, also 3.3 V. The whole CI run took 31 minutes.
-     - Every trim deck runs under the Gear rule at the default reltol, in
-       half the time of the trapezoidal deck at 1e-4, with the same codes and
-       without the trapezoidal rule's own wiggle on the settling figures; the
-       RF benches' final-test trim is the trim bench's deck. The RF decks keep
-       only the vectors they write. The drawn stack's configuration runs
-       beside the whole amplifier's at normal priority, the latter at nice 10
-       with five cores for each fault. The duplicate ff overdrive runs stay,
-       and are counted in the time.
+     - Every trim deck and the held-code deck run under the Gear rule at
+       reltol 3e-3 and keep only the vectors they read, with the same codes,
+       currents and settling figures as the trapezoidal deck at 1e-4 in about
+       a third of its time; the RF benches' final-test trim is the trim bench's
+       deck. The RF transients run on KLU and keep only the vectors they
+       write. The drawn stack's own sign-off simulates the merged extraction,
+       and runs beside the whole amplifier's at normal priority, the latter
+       at nice 10 with five cores for each fault. The duplicate ff overdrive
+       runs stay, and are counted in the time. The clean-clone run of commit
+       bb2525d took 20 min 48 s.
      - CI time on a clean clone, in the README.
    * - 42
      - minor

@@ -489,8 +489,8 @@ KLU aborts the open-itrim trim
    startup bench's settle_us moved from 3.53 to 2.22 us (en low for 2 us and
    high again) and its en case from 2.09 to 2.16 us (``signoff sim
    signoff/glostack.toml sparam sweep overdrive loop startup trim_open trim
-   --corner tt --samples 0``, with and without the option). Every deck stays
-   on Sparse 1.3.
+   --corner tt --samples 0``, with and without the option). Every deck then
+   stayed on Sparse 1.3.
 
    Tried again on the trim decks under the Gear rule and on the RF decks'
    transients: at tt the sweep bench gave the same figures in 90 s against
@@ -498,6 +498,13 @@ KLU aborts the open-itrim trim
    sample 4 stopped at 31.5 us with "timestep too small" (``signoff sim
    signoff/glostack.toml trim --corner ss_cold --samples 5 -j 3``), so KLU
    was left out again.
+
+   On the RF transients alone (sweep, overdrive and the model bench's
+   transistor sweep) KLU gave the same figures to 3e-6 at all five corners
+   in 12 to 17% less time (``signoff sim signoff/glostack.toml sweep
+   overdrive model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0
+   -j 4``, with and without the option), so those decks run on KLU and
+   every trim deck stays on Sparse 1.3.
 
 Spur window blind near each harmonic
    The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins
@@ -783,7 +790,7 @@ Planted faults on the model's gain (*open*)
    costs about two minutes of the CI run, and neither is caught. No other
    slip was tried.
 
-CI run time above 24 minutes (*open*)
+CI run time above 24 minutes
    The plan keeps the clean-clone ``.ci/run`` at about 24 minutes on 8
    cores, so that the low-power mode fits under the specification's 30.
    The run of commit ec33479 took 3300 s, 1800 s of it a planted fault's
@@ -799,20 +806,35 @@ CI run time above 24 minutes (*open*)
       written vectors, the drawn stack at normal priority beside the whole
       amplifier's at nice 10 with five cores a fault: 1565 s for the whole
       run of commit 0bb838d (rows 1261 s, seven faults 270 s, the drawn
-      stack 254 s beside them; README, Run time). The same decks in the
-      clean-clone run of commit 247eced, with nothing else on the machine,
-      took 2001 s (rows 1669 s, faults 295 s), above the specification's 30
-      minutes too.
+      stack 254 s beside them). The same decks in the clean-clone run of
+      commit 247eced, with nothing else on the machine, took 2001 s (rows
+      1669 s, faults 295 s), above the specification's 30 minutes too.
+   3. The trim and held-code decks at reltol 3e-3 under Gear, keeping only
+      the vectors they read, and the RF transients on KLU: 1447 s in the
+      clean-clone run of commit 9e4e2ca (rows 1187 s, faults 205 s), 7 s
+      above the 24 minutes. The trims' bench-seconds fell from 37593 to
+      25355, the sweep's from 5170 to 4081 and the overdrive's from 4406
+      to 3200. The drawn stack's run beside it took 394 s, 367 s of CPU a
+      corner for its five finger-by-finger transients.
+   4. The drawn stack's sign-off on the merged extraction, which gave the
+      same stress to six digits at every corner in about 15 s a corner:
+      1248 s in the clean-clone run of commit bb2525d (rows 970 s,
+      faults 236 s, the drawn stack 33 s).
 
-   The rows are CPU-bound, and two thirds of their bench-seconds are trims.
-   Of the trim deck's 9000 time points at tt, about 6000 follow the twelve
-   code changes: the DAC switches' edges, the output network ringing after
-   the stack's current step, and the comparator's edge, each physical. A
-   larger maximum step (250 ns), slower clock edges (10 ns) or slower DAC
-   drive edges (3 ns) each saved 3 to 7% of the points (the deck at tt, run
-   from a copy), and none was taken. KLU in place of Sparse 1.3 cut the
-   sweep bench by a fifth but stopped a corner trim (KLU aborts the
-   open-itrim trim), and was left out. The decks that repeat across run
-   folders, the final-test trims that ss_hot and ss_cold share die by die
-   and that every RF bench runs again, stay, because no bench reads another
-   bench's result.
+   The rows are CPU-bound, and two thirds of their bench-seconds are
+   trims. Of a trim deck's time points, most follow its twelve code
+   changes, where every node of the bias and the RF path rings with the
+   vb_ps loop near 40 MHz for about 500 ns, and Gear's truncation check
+   follows that ringing in steps of about 1 ns at reltol 1e-3 (all node
+   voltages of the corner trim at ss_cold written over one code change).
+   At 3e-3 the steps grow about 1.4 times with the same figures. A larger
+   maximum step (250 ns), slower clock edges (10 ns) or slower DAC drive
+   edges (3 ns) each saved 3 to 7% of the points (the deck at tt, run from
+   a copy), and none was taken; a larger trtol, abstol or itl4 saved
+   nothing. KLU in place of Sparse 1.3 stopped a corner trim (KLU aborts
+   the open-itrim trim), so the trim decks stay on Sparse 1.3. The decks
+   that repeat across run folders, the final-test trims that ss_hot and
+   ss_cold share die by die and that every RF bench runs again, stay,
+   because no bench reads another bench's result.
+
+   The run of commit bb2525d is within the 24 minutes.
