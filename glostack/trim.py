@@ -235,7 +235,7 @@ WRITTEN = tuple(f"v(sar{k})" for k in range(4, -1, -1)) + (
     "v(sense_en)", "v(sar_done)", "v(cmp)", "v(xdut.vb_ps)", "v(xdut.rep_d)", "v(xdut.s2)",
     "i(vmps)")
 MEASURED = ("v(sar_err)", "v(level)") + tuple(
-    f"i({source})" for name, source in IDLE_SOURCES if source != "vmps")
+    f"i({source})" for _, source in IDLE_SOURCES if source != "vmps")
 
 
 def run_trim(conditions, itrim_ma=ITRIM_MA, name="trim", calibrate=True,

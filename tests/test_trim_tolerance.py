@@ -27,25 +27,27 @@ def decks(tmp_path, monkeypatch):
     return conditions, written
 
 
-def test_trim_bench_decks_run_gear_at_reltol_3e_3(decks):
+def trim_and_held(decks):
+    """Texts of a final-test trim deck and a held-code deck."""
     conditions, written = decks
     with pytest.raises(Stop):
         trim.run_trim(conditions.at_final_test(), name="final_test_trim")
     with pytest.raises(Stop):
         trim.run_held(conditions, 15)
-    for name in ("final_test_trim", "held"):
+    return {name: written[name] for name in ("final_test_trim", "held")}
+
+
+def test_trim_bench_decks_run_gear_at_reltol_3e_3(decks):
+    written = trim_and_held(decks)
+    for name in written:
         lines = written[name].splitlines()
         assert ".option method=gear reltol=3e-3" in lines
         assert "reltol=1e-4" not in written[name]
 
 
 def test_trim_decks_keep_what_they_write_and_measure(decks):
-    conditions, written = decks
-    with pytest.raises(Stop):
-        trim.run_trim(conditions.at_final_test(), name="final_test_trim")
-    with pytest.raises(Stop):
-        trim.run_held(conditions, 15)
-    for name in ("final_test_trim", "held"):
+    written = trim_and_held(decks)
+    for name in written:
         lines = written[name].splitlines()
         save = next(line for line in lines if line.startswith("save "))
         kept = set(save.split()[1:])
@@ -95,9 +97,8 @@ def test_interrupted_run_raises(tmp_path, monkeypatch):
         deck.run(conditions, "final_test_trim", "* deck\n")
 
 
-def test_rf_transients_run_on_klu_and_trims_on_sparse(decks, monkeypatch):
+def test_rf_transients_run_on_klu_and_trims_on_sparse(decks):
     conditions, written = decks
-    monkeypatch.setattr(conditions.__class__, "header_text", lambda self: ".temp 25\n")
     with pytest.raises(Stop):
         drive.run(conditions, 15, [-20, 0], 4, "sweep")
     assert ".option klu" in written["sweep"].splitlines()
