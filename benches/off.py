@@ -1,4 +1,5 @@
-"""The off state: rail currents and static device voltages with en low, both power-up orders."""
+"""The off state: rail currents and static device voltages with en low, both power-up
+orders, and the peak device voltages in the microseconds after en falls."""
 
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from glostack import bench, deck, raw  # noqa: E402
+from glostack import bench, deck, raw, trim  # noqa: E402
 
 MID_CODE = 16
 RAMP = "1u"
@@ -23,13 +24,15 @@ VOLTAGE_AGREE = 0.005
 PORTS = {"vps", "vss", "vss_ps"}
 TOP_NETS = {"s2", "s3", "s4", "d4", "g2", "g3", "g4", "ladder_en"}
 
-# drain, gate and source of every stacked device, ladder switch and level-shift device
+# drain, gate and source of every stacked device, ladder switch, the foot's delay device
+# and the head switch's drive devices
 DEVICES = {
     "M1": ("s2", "g1i", "vss_ps"),
     "M2": ("s3", "g2", "s2"),
     "M3": ("s4", "g3", "s3"),
     "M4": ("d4", "g4", "s4"),
-    "MF": ("foot", "ladder_en", "vss"),
+    "MF": ("foot", "fg", "vss"),
+    "MFP": ("ladder_en", "ladder_en", "fg"),
     "MH": ("head", "hg", "vps"),
     "MN2": ("y", "q4", "x"),
     "MN3": ("xm", "q3", "xn"),
@@ -95,7 +98,64 @@ def settled(readings, what):
     return readings[1]
 
 
+# The falling edge: both supplies ramp up together with en, the die holds its own
+# final-test code, and en falls with no RF once the bias has settled. Peaks are read
+# point by point over the first microseconds after the edge, when the ladder's two
+# ends open and the stack's nodes move to their off levels.
+EDGE_RAMP = "5u"
+EDGE_FALL_US = 20.0
+EDGE_WINDOW_US = 5.0
+EDGE_STEP = "10n"
+# The trapezoidal rule rang from point to point on ladder_en's sub-nanosecond fall, to
+# -0.1 V for 0.4 ns, and the peaks read that as a device voltage. The second-order Gear
+# rule damps that ringing; this deck judges peaks, not stability.
+EDGE_METHOD = ".option method=gear"
+# the stack must be on before the edge, or the edge shows nothing
+EDGE_ON_MA = 1.0
+STACK_CURRENT = f"i({deck.DRAIN_PROBE})"
+
+
+def edge(conditions, code):
+    """Peak |Vds|, |Vgd|, |Vgs| of each device after en falls, and the stack current before."""
+    fall = EDGE_FALL_US
+    stop = fall + EDGE_WINDOW_US
+    en = f"pwl(0 0 {EDGE_RAMP} {conditions.vdd:g} {fall:g}u {conditions.vdd:g} {fall + 0.001:g}u 0)"
+    body = "\n".join([deck.supplies(conditions.vdd, conditions.vps, ramp=EDGE_RAMP, en=en),
+                      deck.rf_ports(), deck.held_code(code), deck.no_trim_pins(),
+                      EDGE_METHOD])
+    saved = f"{SAVED} {STACK_CURRENT}"
+    control = f"save {saved}\ntran 2n {stop:g}u 0 {EDGE_STEP}\nwrite off_edge.raw {saved}"
+    deck.run(conditions, "off_edge", deck.build(conditions, f"glostack off_edge at {conditions.name}",
+                                                body, control))
+    plot = raw.read_plot(conditions.folder / "off_edge.raw", "transient")
+    t = plot["time"]
+    before = (t >= (fall - 2.0) * 1e-6) & (t <= fall * 1e-6)
+    after = (t >= fall * 1e-6) & (t <= stop * 1e-6)
+    if before.sum() < 10 or after.sum() < 100:
+        raise deck.SimError(f"off_edge: {before.sum()} points before the edge, {after.sum()} after")
+    on_ma = -1e3 * float(np.mean(plot[STACK_CURRENT][before]))
+    if on_ma < EDGE_ON_MA:
+        raise deck.SimError(f"off_edge: the stack holds only {on_ma:.3f} mA before en falls")
+    level = {node: plot[vector(node)][after] for node in NODES}
+    peaks = {}
+    for device, (drain, gate, source) in DEVICES.items():
+        d, g, s = level[drain], level[gate], level[source]
+        peaks[device] = max(float(np.max(np.abs(d - s))), float(np.max(np.abs(g - d))),
+                            float(np.max(np.abs(g - s))))
+    return peaks, on_ma
+
+
 def body(conditions):
+    final = trim.final_test_code(conditions)
+    peaks, on_ma = edge(conditions, final.code)
+    worst = max(peaks, key=peaks.get)
+    bench.figure("edge_code", final.code)
+    bench.figure("edge_iq_ma", on_ma)
+    for device, peak in peaks.items():
+        bench.figure(f"edge_{device.lower()}_v", peak)
+    print(f"# en falling: largest voltage on {worst}")
+    bench.figure("edge_stress_v", peaks[worst])
+
     late = 5.0
     vdd_first = transient(conditions, "off_vdd_first", None, late, late + HOLD_US)
     vps_first = transient(conditions, "off_vps_first", HOLD_US, None, 2 * HOLD_US)

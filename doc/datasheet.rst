@@ -187,7 +187,7 @@ the 1.8 V that the driver's feed was first aimed at.
 Layout
 ------
 
-pa_stack measures 251 by 256 um, with the ladder's switches, the head switch's drive and the off-state divider to the right of the ladder. Each stacked device is 240 fingers of 5 um
+pa_stack measures 251 by 257 um, with the ladder's switches, the head switch's drive, the foot switch's delay and the off-state divider to the right of the ladder. Each stacked device is 240 fingers of 5 um
 in five rows, with source and drain collected as combs at opposite ends of
 the rows.
 
@@ -200,19 +200,24 @@ Off state
 With en low the amplifier draws only leakage and its dividers' current. Every
 branch of the bias generator is off, vb_ps is pulled to ground first and the
 reference, vb_drv and the ladder follow about 60 ns later, so the driver's
-rising drain finds the stack already off. The gate ladder opens at both ends:
-an nfet at its foot and a pfet at its vps end, whose drive keeps every one of
-its devices near vps/2 and leaves the switch off while vdd is absent. An
+rising drain finds the stack already off. The gate ladder opens at both ends,
+its vps end first: a pfet at its vps end, whose drive keeps every one of its
+devices near vps/2 and leaves the switch off while vdd is absent, and an nfet
+at its foot, whose gate follows the enable down through 0.9 Mohm into 1 pF,
+so that the foot opens about a microsecond after the head switch is off. An
 unswitched 1 Mohm string holds the stack's sources s2 to s4 at quarter steps
 of vps, and each gate sits on its own source through 500 kohm. The ladder's
-diodes still join the gates, which settle between the taps, and no stacked
-device sees more than about 1.2 V.
+diodes still join the gates, which settle between the taps.
 
 The supplies may come up in either order. The off bench ramps vdd before
 vps, vps before vdd, and vps alone, with en held low, and reads each rail's
 current and the largest static Vds, Vgd and Vgs of every stacked device and
 every switch over the last windows of each transient (rows off_vdd, off_vps
-and off_stress in the table above). vps draws most of the off current: at
+and off_stress in the table above). It also takes en low with the supplies
+up and no RF, at the die's own final-test code, and reads the peak Vds, Vgd
+and Vgs of every stacked device, ladder switch, the foot switch's delay
+device and the head switch's drive devices over the next 5 us (row
+off_edge_stress). vps draws most of the off current: at
 3.3 V about 3.3 uA in the sources' string and 1.6 uA in the taps' string
 of the drive, and at ff_hot the devices' leakage adds the rest. When en rises the bias starts as from
 power-up (row startup).

@@ -646,3 +646,9 @@ before any of it was built.
        and the ladder follow an RC-delayed enable about 60 ns later. The
        largest stack current after en falls is the settled 7.3 mA.
      - Start-up bench at every corner.
+   * - 43
+     - serious
+     - At en's fall the foot opened before the head switch and MN1's drain
+       followed s3: 2.06 V on M1, 2.51 V on MN1 (ff_hot).
+     - fg delays the foot's opening; xn sits on s23.
+     - Row off_edge_stress.

@@ -109,8 +109,9 @@ Head switch drive latched off
    The taps q3 and q4 now come from their own 2 Mohm string, loaded by gates
    alone. Pass devices that held the drive's inner nodes on those taps with en
    low latched it off again, since with en high they loaded the taps through
-   the enabled chain, so the inner nodes now sit on s4 and s3 through 1 Mohm
-   and 500 kohm, which the stack holds firmly when it is on.
+   the enabled chain, so the inner nodes sit on s4 and, since the foot's
+   delay, s23 through 1 Mohm and 500 kohm, which the stack holds firmly when
+   it is on (Ladder opened at its foot first when en falls).
 
 Head switch off at ss_cold
    With hg held one pfet threshold above q3 (vps/2), the head switch had only
@@ -127,7 +128,35 @@ Open nodes drifting with en low
    The ladder's foot and the drive chain's inner nodes were held by leakage
    alone. At tt they still moved 6 mV in 5 us after 60 us, and at -40 C they
    would need far longer. The foot now has 500 kohm to vss, and the chain's
-   nodes sit on s3 and s4 (see above), so both windows of the off bench agree.
+   nodes sit on s23 and s4 (see above), so both windows of the off bench agree.
+
+Ladder opened at its foot first when en falls
+   When en fell, ladder_en opened the ladder's foot within nanoseconds, but
+   the head switch turned off only as hg rose through the drive's 0.58 Mohm,
+   0.26 to 0.38 us later. For that time the ladder was open at its foot
+   alone, the hazard of the planted ladder_foot_only fault: the head pulled
+   the foot to 1.35 V and gates 2 to 4 up with it, and M1 reached 2.06 V at
+   ff_hot. Worse, the drive's MN1 saw 2.11 to 2.51 V at all five corners: as
+   soon as the stack's current stopped, the sources rose to their gates' on
+   levels less a threshold, and once MN1 was off its drain xn followed s3
+   through XRN. No bench read device voltages in the microseconds after en
+   fell: the off bench read means over its last windows, and the start-up
+   bench the stack's current alone. The off bench now takes en low at the
+   die's final-test code with no RF and reads every device's peak over the
+   next 5 us (row off_edge_stress); before the fix it gave those figures
+   (signoff sim of the off bench at vps 3.3 V at all five corners, extracted).
+   The foot's gate fg now rises with ladder_en through a 2 um nfet diode and
+   falls through 0.93 Mohm into 1 pF, passing 0.5 V 1.2 to 1.7 us after
+   ladder_en, and xn sits on s23, halfway from s2 to s3. With the foot's
+   delay alone MN1 still reached 2.11 V at ff_hot (schematic). With both, the
+   row reads 1.65 to 1.98 V, the largest being vdd across the switches'
+   gates at ff, with M1 at 1.12 to 1.30 V; the static off-state figure fell
+   from 1.64 to 1.34 V, and the start-up settling at ss_cold went from 4.33
+   to 4.48 us, as the diode leaves the foot's gate a threshold low for its
+   first microsecond (signoff sim of the off and startup benches, extracted).
+   The trapezoidal rule rang from point to point on ladder_en's fall, to
+   -0.1 V for 0.4 ns, which read as 2.06 V across the diode at ff_cold; the
+   edge deck runs under the Gear rule, which damps it.
 
 Driver and matching
 -------------------

@@ -753,11 +753,15 @@ label("m4", "vb_ps", sum(vb_x) / 2, (cvb_plate.top + vb_stack[1]) / 2)
 # column of 0.35 um strips for the high-value resistors. Device and stack lines reach the
 # tracks in metal 4, strip ends in metal 2.
 DEVICE_X = 65.0
-TRACK_X, TRACK_PITCH, TRACK_W = 80.0, 0.9, 0.4
+TRACK_X, TRACK_PITCH, TRACK_W = 80.0, 0.85, 0.4
 STRIP_X, STRIP_L, STRIP_PITCH = 98.0, 62.5, RW_W + 0.6
 HOP_X = 58.5
-NETS = ("vps", "vss_ps", "s2", "s3", "s4", "g2", "g3", "g4", "q3", "q4", "hg", "y", "x", "xm", "xn",
-        "foot", "vss", "ladder_en")
+NETS = ("vps", "vss_ps", "s2", "s23", "s3", "s4", "g2", "g3", "g4", "q3", "q4", "hg", "y", "x", "xm", "xn",
+        "foot", "vss", "ladder_en", "fg")
+# the foot delay's MIM, below the strips: its top plate meets the fg track in metal 4 and
+# its bottom plate the vss track in metal 3, below every other track
+CFD_SIDE = 22.36
+CFD_X, CFD_Y = 101.0, -32.0
 track = {net: TRACK_X + number * TRACK_PITCH for number, net in enumerate(NETS)}
 reach = {net: [] for net in NETS}
 
@@ -801,11 +805,20 @@ def switch(y0, fingers, finger_w, gate, source, drain, pfet=False, rows=1):
 
 # foot switch below the ladder's foot, its drain on D1's source strap
 ladder_foot = diodes[0]["straps"][0]
-foot_switch = switch(1.0, 4, 5.0, "ladder_en", "vss", "foot")
+foot_switch = switch(1.0, 4, 5.0, "fg", "vss", "foot")
 x1, b1, x2, b2 = foot_switch["bands"]["D"]
 plain.box("m3", ladder_foot[1], b1, x1 + 0.5, b2)
 plain.box("m4", ladder_foot[1], b1, ladder_foot[2], diodes[0]["outline"][1])
 plain.cuts("via3", 0.2, 0.2, ladder_foot[1] + 0.1, b1 + 0.1, ladder_foot[2] - 0.1, b2 - 0.1)
+
+# foot delay: the diode from ladder_en to fg, and its MIM below the strips
+switch(78.0, 1, 2.0, "ladder_en", "fg", "ladder_en")
+cfd_bottom, cfd_plate = mim(plain, CFD_X, CFD_Y, CFD_SIDE)
+fg_y = (cfd_plate.bottom + cfd_plate.top) / 2
+to_track_m4("fg", cfd_plate.left + 1.0, fg_y - 0.4, fg_y + 0.4)
+vss_y = cfd_bottom.bottom + 0.1
+plain.box("m3", track["vss"], vss_y, cfd_bottom.left + 1.0, vss_y + 0.8)
+reach["vss"].append((vss_y, vss_y + 0.8))
 
 # head switch drive
 switch(14.0, 1, 2.0, "ladder_en", "vss", "xn")
@@ -880,10 +893,11 @@ def serpentine(bottom, count, ends):
 
 strips_bottom = 12.0
 chains = (
+    (16, {0: "ladder_en", 16: "fg"}),
     (8, {0: "foot", 8: "vss"}),
-    (16, {0: "vss_ps", 4: "s2", 8: "s3", 12: "s4", 16: "vps"}),
+    (16, {0: "vss_ps", 4: "s2", 6: "s23", 8: "s3", 12: "s4", 16: "vps"}),
     (8, {0: "s2", 8: "g2"}),
-    (8, {0: "s3", 8: "xn"}),
+    (8, {0: "s23", 8: "xn"}),
     (8, {0: "s3", 8: "g3"}),
     (20, {0: "s4", 16: "x", 20: "xm"}),
     (8, {0: "s4", 8: "g4"}),

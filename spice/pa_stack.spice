@@ -102,10 +102,12 @@ XD4 g4 g4 a3 a3 sky130_fd_pr__nfet_01v8 w=30 nf=6 l=0.15 ad=4.2 as=5.7 pd=31.68 
 XR4 g4 head vss_ps sky130_fd_pr__res_high_po w=2.85 l=1.8
 
 * ladder switches
-* With en low the ladder opens at both ends. Opened at its foot alone, R4 pulls g4 to
-* vps and the gates and sources below follow it up, to 2.3 V across MN1 at ff_cold.
+* With en low the ladder opens at both ends, the vps end first. Opened at its foot alone,
+* R4 pulls g4 to vps and the gates and sources below follow it up, to 2.3 V across MN1
+* at ff_cold. Opened at its foot first, for the 0.26 to 0.38 us that the head switch takes
+* to turn off, it took M1 to 2.06 V at ff_hot, so the foot's gate is fg, delayed below.
 * 20 um foot: 17 mV at the ladder's current at ff_hot
-XMF foot ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=21.12 ps=31.72
+XMF foot fg vss vss_ps sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.8 as=4.3 pd=21.12 ps=31.72
 * about 500 kohm: sets the open foot's level, which leakage alone left drifting
 XRF foot vss vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 * 200 um head: 3 to 9 mV across it with the drive below
@@ -116,9 +118,11 @@ XMH head hg vps vps sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd
 * device sees more than about vps/2 in either state and the head switch stays off
 * while vdd is absent. When on, XRDA and XRDB set the head switch's Vsg to 0.625 of
 * vps less y (1.2 V at ss_cold, 1.5 V at ff), and XRC lifts x so that MN2's gate
-* never sees more than about 1.7 V. With en low, x and xn sit on s4 and s3 through
-* XRX and XRN, because leakage alone leaves them drifting. A pfet follower from q3
-* in place of XRDB left the head switch at 0.6 V, off at ss_cold.
+* never sees more than about 1.7 V. With en low, x sits on s4 through XRX and xn on
+* s23, halfway from s2 to s3, through XRN, because leakage alone leaves them drifting.
+* The sources rise towards their gates' on levels for the 0.3 us that the head takes to
+* turn off, and xn on s3 followed to 2.1 V across MN1 at ff_hot. A pfet follower from q3 in
+* place of XRDB left the head switch at 0.6 V, off at ss_cold.
 XRDA vps hg vss_ps sky130_fd_pr__res_high_po w=0.35 l=625
 XRDB hg y vss_ps sky130_fd_pr__res_high_po w=0.35 l=375
 XMN2 y q4 x vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -126,13 +130,23 @@ XRC x xm vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
 XMN3 xm q3 xn vss_ps sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN1 xn ladder_en vss vss_ps sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRX x s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=1000
-XRN xn s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+XRN xn s23 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 * 2 Mohm in quarters, loaded by gates alone. The taps must not follow the stack:
 * drawn from s2 to s4, they sagged with the stack off and held the head switch open.
 XRQ4 vps q4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 XRQ3 q4 q3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 XRQ2 q3 q2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 XRQ1 q2 vss_ps vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
+
+* foot switch delay
+* fg rises with ladder_en through XMFP, a diode from ladder_en, within nanoseconds, and
+* falls through about 0.9 Mohm into 1 pF: it passes 0.5 V 1.2 to 1.7 us after ladder_en
+* falls, when the head switch has been off for at least 0.9 us. At power-up the diode
+* leaves fg a threshold below ladder_en, and the resistor brings it the rest of the way.
+* 2 um: charges the 1 pF within 5 ns from the enable's inverter
+XMFP ladder_en ladder_en fg vss_ps sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRFD ladder_en fg vss_ps sky130_fd_pr__res_high_po w=0.35 l=1000
+XCFD fg vss sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * off-state divider
 * Unswitched, about 1 Mohm from vps in quarters on s2 to s4, and each gate on its own
@@ -141,7 +155,9 @@ XRQ1 q2 vss_ps vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 * gates, which then settle between the taps, below 1.8 V on every device.
 XRS4 vps s4 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
 XRS3 s4 s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
-XRS2 s3 s2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
+* s2 to s3 in halves, for the drive's xn
+XRS2A s3 s23 vss_ps sky130_fd_pr__res_high_po w=0.35 l=125
+XRS2B s23 s2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=125
 XRS1 s2 vss_ps vss_ps sky130_fd_pr__res_high_po w=0.35 l=250
 XRH2 g2 s2 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500
 XRH3 g3 s3 vss_ps sky130_fd_pr__res_high_po w=0.35 l=500

@@ -296,7 +296,7 @@ corner with that stored code held on the dac pins, as a shipped part does.
 | trim | calibrated trim at final test; the code held at the corner; a calibrated trim at the corner's own conditions | code, err, stored, iq_test_ma, code_first, iq_first_ma, itrim_second_ma, iq_ps_ma (the stack's own current with the held code at the corner), iq_vssps_ma and the other vss_ps readings, tester_error_pct, pdc_q_mw, code_corner, err_corner, iq_fresh_ma, decision_flips (trials whose decision at the sampling edge differs from the sign of their settled comparator input), settle_lsb (trials within 1 LSB of the trip; settle_all_lsb for every trial), cmp_mid_level, cmp_offset_lsb, start_margin_us |
 | trim_open | one search with itrim open | code_open, done_open, err_open |
 | loop | vb_ps loop broken at the amplifier's output by double injection, stored code, mission mode | pm_deg, ugb_mhz, gm_db, dc_gain_db |
-| off | en low; vdd up before vps, vps before vdd, and vps alone, each from a transient | idd_off_ua and ips_off_ua (each rail's current, the larger over the orders), off_stress_v (largest static Vds, Vgd and Vgs of every stacked device, switch and drive device) |
+| off | a final-test trim; en falling with the supplies up, the final-test code held and no RF; en low with vdd up before vps, vps before vdd, and vps alone, each from a transient | edge_stress_v (peak Vds, Vgd and Vgs of every stacked device, switch and drive device over the 5 us after en falls, with each device's own edge_*_v beside it), idd_off_ua and ips_off_ua (each rail's current, the larger over the orders), off_stress_v (largest static Vds, Vgd and Vgs of every stacked device, switch and drive device) |
 | startup | 100 us supply ramp with en high; en rising with the supplies up; en low for 2 us and high again | settle_us (the longest of the three, none when one fails), ctat_ua and ptat_ua (each reference branch after start-up) |
 | sparam | .sp from 0.1 to 10 GHz, 201 points | gain_db, s11_db, k_min, delta_max |
 | sweep | available input stepped from -20 to +5 dBm, 56 cycles a level | psat_dbm, pae_sat_pct, gain_low_db (gain over the three lowest levels, where the stage already expands; S21 is the small-signal gain), op1db_dbm (against gain_low_db), h2_dbc and h3_dbc at +5 dBm, loss_db (match_out's loss at Psat), share1 to share4 (each device's fundamental Vds swing over d4's at +5 dBm), vds1_v to vds4_v (each device's DC Vds at the operating point) |
