@@ -158,6 +158,20 @@ Ladder opened at its foot first when en falls
    -0.1 V for 0.4 ns, which read as 2.06 V across the diode at ff_cold; the
    edge deck runs under the Gear rule, which damps it.
 
+   The four devices added to pa_stack (the diode, the resistor's strips, the
+   MIM and the divider's split) moved ngspice's mismatch draws of every
+   device after them, so each corner's 20 samples became other dies. Three
+   rows then missed on one die each (the clean-clone CI run of commit
+   44f6c76): ss_hot and ss_cold sample 11 is a die whose first final-test
+   search ends on code 31 with err raised (trim_rail, and trim_rail_corner at
+   ss_cold), and ss_cold sample 15 has one decision flip in its corner trim
+   with every trial near the trip settled within 0.06 LSB (trim_decision).
+   Both decks, run again on the same draw with the foot switch's gate on
+   ladder_en and xn on s3 as before, gave the same codes, vss_ps currents to
+   seven digits, flip and settling figure, so the dies miss, not the change.
+   The three rows stand in signoff/pending; the first is the short DAC span
+   of Trim at the corner ends on code 31.
+
 Driver and matching
 -------------------
 
@@ -534,6 +548,21 @@ KLU aborts the open-itrim trim
    overdrive model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0
    -j 4``, with and without the option), so those decks run on KLU and
    every trim deck stays on Sparse 1.3.
+
+KLU aborts the overdrive deck's first steps
+   With the foot switch's delay drawn, the overdrive deck stopped within its
+   first 26 ps with "timestep too small" (on rf_in, where ngspice named a
+   node) at tt, ss_hot, ss_cold and ff_hot, at both vps settings, under KLU
+   (the clean-clone CI run of commit 44f6c76). The same deck at tt ran to its end
+   on Sparse 1.3, and under KLU with 64 steps a cycle in place of 256, or
+   with the extracted coupling capacitors of g2 to s23 or s23 to s3 (0.6 and
+   2.4 fF) left out: a numerical fragility of KLU at the overdrive's fine
+   step, not a change of the circuit's operating point. The overdrive deck
+   now runs on Sparse 1.3, and the sweep and the model bench's transistor
+   sweep, at 64 steps a cycle, stay on KLU. At tt the overdrive figures moved
+   by at most 0.6 dB of spur and 2 mV of peaks (``signoff sim
+   signoff/glostack.toml overdrive --corner tt`` on commits 8d76356 and
+   44f6c76).
 
 Spur window blind near each harmonic
    The spur row takes a Hann-weighted DFT of the last 60 cycles, so its bins

@@ -52,12 +52,20 @@ ALL_NODES = PORT_NODES + (G1,) + STACK_GATES + STACK_NODES + DRIVER_NODES \
 SWEEP_NODES = PORT_NODES + STACK_GATES + STACK_NODES
 
 
-# The RF transients run on KLU in place of Sparse 1.3. At every corner the sweep,
-# overdrive and model benches gave the same figures to 3e-6 in 12 to 17% less
-# time. The trim decks stay on Sparse 1.3: under KLU a corner trim at ss_cold
-# stopped with "timestep too small" (Design failures, KLU aborts the open-itrim
-# trim).
-SOLVER = ".option klu"
+# The RF transients at STEPS_PER_CYCLE run on KLU in place of Sparse 1.3. At every
+# corner the sweep, overdrive and model benches gave the same figures to 3e-6 in 12
+# to 17% less time. Finer decks, the overdrive's at PEAK_STEPS_PER_CYCLE, stay on
+# Sparse 1.3: under KLU it stopped within its first 26 ps with "timestep too small"
+# at four corners once the extracted stack's coupling moved by femtofarads, where the
+# same deck at 64 steps a cycle ran. The trim decks stay on Sparse 1.3 too: under
+# KLU a corner trim at ss_cold stopped the same way (Design failures, KLU aborts the
+# open-itrim trim, and KLU aborts the overdrive deck's first steps).
+KLU = ".option klu"
+SPARSE = "* Sparse 1.3, ngspice's default solver"
+
+
+def solver(steps_per_cycle):
+    return KLU if steps_per_cycle <= STEPS_PER_CYCLE else SPARSE
 
 
 def source_peak(p_avail_dbm):
@@ -111,7 +119,7 @@ def run(conditions, code, levels_dbm, cycles_per_level, name, nodes=ALL_NODES,
                      + [f"i({source})" for source in dict.fromkeys(currents)])
     body = "\n".join([deck.mission(conditions, code,
                                     stepped_ports(levels_dbm, cycles_per_level, quiet_cycles)),
-                       SOLVER])
+                       solver(steps_per_cycle)])
     # Only the written vectors are kept in memory: the whole netlist's would take
     # several hundred MB a run.
     control = f"""op

@@ -97,11 +97,14 @@ def test_interrupted_run_raises(tmp_path, monkeypatch):
         deck.run(conditions, "final_test_trim", "* deck\n")
 
 
-def test_rf_transients_run_on_klu_and_trims_on_sparse(decks):
+def test_coarse_rf_transients_run_on_klu_and_the_overdrive_and_trims_on_sparse(decks):
     conditions, written = decks
     with pytest.raises(Stop):
         drive.run(conditions, 15, [-20, 0], 4, "sweep")
     assert ".option klu" in written["sweep"].splitlines()
+    with pytest.raises(Stop):
+        drive.run(conditions, 15, [5], 4, "overdrive", steps_per_cycle=drive.PEAK_STEPS_PER_CYCLE)
+    assert ".option klu" not in written["overdrive"].splitlines()
     with pytest.raises(Stop):
         trim.run_trim(conditions.at_final_test(), name="final_test_trim")
     assert ".option klu" not in written["final_test_trim"].splitlines()
