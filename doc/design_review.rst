@@ -556,8 +556,8 @@ before any of it was built.
        while vdd is absent. An unswitched 1 Mohm string holds s2 to s4, and
        each gate sits on its own source through 500 kohm. All of it is drawn
        in pa_stack.
-     - Row off_stress at vps 3.3 V with vps before and after vdd (1.55 to
-       1.64 V), and the planted fault that leaves the head switch on.
+     - Row off_stress at vps 3.3 V with vps before and after vdd (1.24 to
+       1.34 V), and the planted fault that leaves the head switch on.
    * - 33
      - serious
      - The first draft of the low-power mode switched the reference device
@@ -630,8 +630,8 @@ before any of it was built.
        reltol 3e-3 and keep only the vectors they read, with the same codes,
        currents and settling figures as the trapezoidal deck at 1e-4 in about
        a third of its time; the RF benches' final-test trim is the trim bench's
-       deck. The RF transients run on KLU and keep only the vectors they
-       write. The drawn stack's own sign-off simulates the merged extraction,
+       deck. The sweep and model transients run on KLU, and every RF
+       transient keeps only the vectors it writes. The drawn stack's own sign-off simulates the merged extraction,
        and runs beside the whole amplifier's at normal priority, the latter
        at nice 10 with five cores for each fault. The duplicate ff overdrive
        runs stay, and are counted in the time. The clean-clone run of commit
