@@ -50,7 +50,12 @@ Ports
    * - en
      - logic in
      - Amplifier on. Low, every bias branch is off and the gate ladder is
-       open at both ends (Off state)
+       open at both ends (Off state). Hold en low from every reset until the
+       stored code is loaded. The rows hold at the stored code, and at the
+       reset code 10000 the amplifier is not unconditionally stable at
+       ff_cold. Stop the RF drive before en falls, and apply none while en is
+       low. The driver's gate then sits at ground while its drain rests at
+       vdd, so drive at rf_in takes its gate-drain voltage beyond its rating.
    * - sense_en
      - logic in
      - Replica and comparator on (from trim_sar)
@@ -143,6 +148,10 @@ Every bench first trims the die at final-test conditions (its own process
 and mismatch sample, 25 C, nominal supplies) and then runs at the corner with
 that stored code on the dac pins, as a shipped part does.
 
+The available input power at rf_in is at most +5 dBm, the level at which the
+stress rows are judged. At +8 dBm the driver's peak passes 2.0 V at ff_cold,
+so the model sweep's levels above +5 dBm describe the model alone.
+
 Electrical characteristics
 --------------------------
 
@@ -208,6 +217,10 @@ so that the foot opens about a microsecond after the head switch is off. An
 unswitched 1 Mohm string holds the stack's sources s2 to s4 at quarter steps
 of vps, and each gate sits on its own source through 500 kohm. The ladder's
 diodes still join the gates, which settle between the taps.
+
+Stop the RF drive before en falls, and apply none while en is low. The
+driver's gate then sits at ground while its drain rests at vdd, so drive at
+rf_in takes its gate-drain voltage beyond its rating.
 
 The supplies may come up in either order. The off bench ramps vdd before
 vps, vps before vdd, and vps alone, with en held low, and reads each rail's
@@ -347,7 +360,10 @@ and holds load high for one rising clock edge while start is low. trim_sar
 then drives the code onto dac4 to dac0 and clears done and err. sense_en
 stays low, so the replica and comparator draw no current. Note that start
 takes priority over load, and that every reset returns the DAC to code 10000,
-so the host must load the code again after any reset.
+so the host must load the code again after any reset. Hold en low from every
+reset until the stored code is loaded. The rows hold at the stored code, and
+at the reset code 10000 the amplifier is not unconditionally stable at
+ff_cold.
 
 Worked example
 ~~~~~~~~~~~~~~

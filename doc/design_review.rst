@@ -652,3 +652,10 @@ before any of it was built.
        followed s3: 2.06 V on M1, 2.51 V on MN1 (ff_hot).
      - fg delays the foot's opening; xn sits on s23.
      - Row off_edge_stress.
+   * - 44
+     - minor
+     - The datasheet allowed en high at the reset code and drive with en low,
+       and gave no largest input power.
+     - Mission mode, Ports, Off state and Operating conditions state the
+       order of use and +5 dBm at most.
+     - The datasheet.

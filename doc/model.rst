@@ -111,8 +111,8 @@ Two choices need explaining:
   free, the fit put gain_db 1.5 to 6.7 dB low at tt, depending on the shape of
   the onset. The expansion's midpoint is therefore held at or above 1.5 times
   the input peak of the lowest level, and the fit lands there at most corners.
-  gain_db then reads 0.1 to 0.6 dB above the small-signal gain that the
-  sparam bench measured in the README's results.
+  gain_db then reads 0.35 to 1.1 dB, at ff_hot and ff_cold, above the
+  small-signal gain that the sparam bench measured in the README's results.
 * Expansion and the clip's sharpness trade against each other. At ss_cold the
   fit once stopped with both on their bounds (12 dB and a hard clip) at
   nearly the same error as an interior fit at 8.2 dB, so the search starts
