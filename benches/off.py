@@ -70,6 +70,12 @@ def mean(plot, key, start_us, stop_us):
     return float(np.trapezoid(plot[key][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
+def across(level):
+    """Each device's |Vds|, |Vgd|, |Vgs| from its terminals' levels, numbers or arrays."""
+    return {device: (np.abs(level[d] - level[s]), np.abs(level[g] - level[d]), np.abs(level[g] - level[s]))
+            for device, (d, g, s) in DEVICES.items()}
+
+
 def state(plot, stop_us):
     """Rail currents in uA and each device's |Vds|, |Vgd|, |Vgs| over the two last windows."""
     windows = [(stop_us - 2 * WINDOW_US, stop_us - WINDOW_US), (stop_us - WINDOW_US, stop_us)]
@@ -77,11 +83,7 @@ def state(plot, stop_us):
     for start, stop in windows:
         level = {node: mean(plot, vector(node), start, stop) for node in NODES}
         currents = {rail: -1e6 * mean(plot, f"i(v{rail})", start, stop) for rail in ("vdd", "vps")}
-        stress = {}
-        for device, (drain, gate, source) in DEVICES.items():
-            d, g, s = level[drain], level[gate], level[source]
-            stress[device] = (abs(d - s), abs(g - d), abs(g - s))
-        readings.append((currents, stress))
+        readings.append((currents, across(level)))
     return readings
 
 
@@ -128,20 +130,15 @@ def edge(conditions, code):
     deck.run(conditions, "off_edge", deck.build(conditions, f"glostack off_edge at {conditions.name}",
                                                 body, control))
     plot = raw.read_plot(conditions.folder / "off_edge.raw", "transient")
-    t = plot["time"]
-    before = (t >= (fall - 2.0) * 1e-6) & (t <= fall * 1e-6)
-    after = (t >= fall * 1e-6) & (t <= stop * 1e-6)
-    if before.sum() < 10 or after.sum() < 100:
-        raise deck.SimError(f"off_edge: {before.sum()} points before the edge, {after.sum()} after")
-    on_ma = -1e3 * float(np.mean(plot[STACK_CURRENT][before]))
+    on_ma = -1e3 * mean(plot, STACK_CURRENT, fall - 2.0, fall)
     if on_ma < EDGE_ON_MA:
         raise deck.SimError(f"off_edge: the stack holds only {on_ma:.3f} mA before en falls")
-    level = {node: plot[vector(node)][after] for node in NODES}
-    peaks = {}
-    for device, (drain, gate, source) in DEVICES.items():
-        d, g, s = level[drain], level[gate], level[source]
-        peaks[device] = max(float(np.max(np.abs(d - s))), float(np.max(np.abs(g - d))),
-                            float(np.max(np.abs(g - s))))
+    t = plot["time"]
+    after = (t >= fall * 1e-6) & (t <= stop * 1e-6)
+    if after.sum() < 100:
+        raise deck.SimError(f"off_edge: only {after.sum()} points after the edge")
+    stress = across({node: plot[vector(node)][after] for node in NODES})
+    peaks = {device: max(float(np.max(v)) for v in voltages) for device, voltages in stress.items()}
     return peaks, on_ma
 
 
